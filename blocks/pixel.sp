@@ -1,0 +1,36 @@
+* ============================================================================
+* pixel.sp    bench-model pixel with reset loop and clamp
+* ============================================================================
+.subckt pixel VDD VSS DIODE VINJ COL RST CLAMP SEL VCLAMP BPIX
+
+* ---------------------------------------------------------------- diode and injection
+* Bench model of the collection diode: the 10 fF node alone, without its 1 fA of
+* leakage, because the kit has no element that gives 1 fA without adding capacitance.
+Cdiode     DIODE VSS 10f
+Xinject    VINJ  DIODE sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.65 fF at typical
+
+* ---------------------------------------------------------------- amplifier
+Xinput     OUT DIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gain 24 at 3 uA, flat within 8% over the corners, gm/ID 15 near L 0.15 (gmid_nfet_typical.csv)
+Xload      OUT BPIX  VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=2 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ 3 uA from the 2 uA BPIX unit, gm/gds 700 at L 2 (gmid_pfet_typical.csv)
+
+* ---------------------------------------------------------------- reset
+* Transmission gate, its PMOS driven through a local inverter. The PMOS is LVT,
+* because at slow_cold the reset level is 0.89 V, where standard devices barely
+* conduct. Its width balances the NMOS's injection on DIODE at typical.
+Xinvert_n  RESET_B RST VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter 0.42/0.84 (delay_typical.csv)
+Xinvert_p  RESET_B RST VDD VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xreset_n   OUT RST     DIODE VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1.5 kOhm/um at 0.7 V (switch_fast_hot.csv)
+Xreset_p   OUT RESET_B DIODE VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ shortest LVT, no table: sized in pixel_loop and front_gain
+
+* ---------------------------------------------------------------- clamp and select
+* Cclamp is 200 fF: with 500 fF the output settled too slowly after reset, and the
+* drift left after the clamp's release read as a 2 LSB zero-charge offset.
+Xclamp_cap CLN OUT sky130_fd_pr__cap_mim_m3_1 w=9.84 l=9.84 $ 200 fF, bottom plate on the driven side
+Xclamp     CLN CLAMP VCLAMP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1.3 kOhm/um at 0.3 V (switch_slow_cold.csv)
+Xselect    CLN SEL   COL    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 11 kOhm/um at 0.66 V (switch_slow_cold.csv)
+
+* ---------------------------------------------------------------- wire loads
+Cw_out     OUT VSS 10f $ estimated wire load, clamp capacitor bottom plate and routing
+Cw_cln     CLN VSS 5f  $ estimated wire load, clamp node routing
+
+.ends pixel

@@ -1,0 +1,47 @@
+* ============================================================================
+* sample_hold.sp    gain-of-two sample-and-hold with replica summing node
+* ============================================================================
+.subckt sample_hold VDD VSS COL VCLAMP VSH VZ AZ_SH XFER HOLD BOTA
+
+* ---------------------------------------------------------------- input capacitor, driven plate
+* Cs leaves COL when AZ_SH falls and sits on VCLAMP through transfer and hold, while
+* the pixel's clamp holds COL there. The pixel's reset kick on COL then never reaches Cs.
+Xsample      COL_SLOW AZ_SH     PLATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 26 kOhm at 0.66 V (switch_slow_cold.csv)
+Xplate_xfer  VCLAMP   XFER_LATE PLATE VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.3 kOhm at 0.3 V (switch_slow_cold.csv)
+Xplate_hold  VCLAMP   HOLD      PLATE VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as plate_xfer
+
+* ---------------------------------------------------------------- switch order
+* AZ_SH falls on the clock edge that starts the pixel's clamp and reset, which pull
+* COL by the whole signal within a nanosecond. The series resistor gives the plate
+* an 11 ns time constant, so the plate has not moved when sample and zero open.
+* The RC on the plate_xfer gate puts the plate on VCLAMP about 4 ns after that.
+* Without them, a third of the sampled charge leaked in simulation.
+Xfilter      COL      COL_SLOW  VSS sky130_fd_pr__res_high_po w=0.35 l=92 $ 100 kOhm
+Xdelay_xfer  XFER     XFER_LATE VSS sky130_fd_pr__res_high_po w=0.35 l=92 $ 100 kOhm
+Xslow_xfer   XFER_LATE VSS      sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4    $ 40 fF
+
+* ---------------------------------------------------------------- capacitors
+Xsample_a    SUM PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cs, 2 x 50 fF
+Xsample_b    SUM PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+Xfeedback    SUM VSH   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cf, 50 fF
+
+* ---------------------------------------------------------------- auto-zero and replica
+* The replica node carries the same capacitance and switch as SUM, so the
+* auto-zero pedestal reaches both OTA inputs.
+Xzero        VSH    AZ_SH SUM  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 kOhm/um at 0.25 V (switch_typical.csv)
+Xzero_ref    VZ     AZ_SH REF  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to zero
+Xreplica_a   REF VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 3 x 50 fF, as Cs plus Cf
+Xreplica_b   REF VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+Xreplica_c   REF VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* ---------------------------------------------------------------- amplifier
+Xamp         VDD VSS REF SUM VSH BOTA ota
+
+* ---------------------------------------------------------------- wire loads
+Cw_col       COL   VSS 60f $ estimated wire load, column line
+Cw_plate     PLATE VSS 8f  $ estimated wire load, Cs bottom plates and routing
+Cw_sum       SUM   VSS 3f  $ estimated wire load, summing node
+Cw_ref       REF   VSS 3f  $ estimated wire load, replica node
+Cw_out       VSH   VSS 5f  $ estimated wire load, Cf bottom plate
+
+.ends sample_hold

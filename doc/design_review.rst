@@ -1,0 +1,125 @@
+==========================
+dulsar column design review
+==========================
+
+1 Method
+========
+
+The column plan was reviewed before design by reviewers who had no part in
+it. They were given the specification and the plan, worked concrete cases
+through it by hand with the kit's model parameters, and reported only faults
+that they could show with a failing case. A second reading of the plan added
+four cases (11 to 14). The plan was changed as listed below, and no limit of
+the specification was changed.
+
+2 Findings
+==========
+
+The table gives each failing case, its severity, the fix and the bench or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At 750 e- COL falls by about 88 mV into an inverting S/H, so VSH
+       rises. A ladder running down from VZ made every decision agree.
+     - blocks the design
+     - VSH = VZ + 2 (VREAD - VCLAMP) rises with charge, the ladder runs from
+       VZ up to VFS and a bit is 1 when VSH > VDAC.
+     - convert bench, ``lsb_mv`` is positive and codes rise with charge
+   * - 2
+     - At slow_cold pfet_01v8 has a threshold near -1.15 V, so PMOS-input
+       stages clamped near 0.9 V can't work at 1.62 V.
+     - blocks the design
+     - The comparator is AC coupled through its input capacitors, so its
+       stages sit at their own clamp levels whatever the signal. The signal
+       window is 0.25 to 0.70 V.
+     - offset and resolve benches at slow_cold
+   * - 3
+     - The S/H auto-zero switch and the floating Cs plate leave about
+       0.8 LSB of pedestal.
+     - misses conversion rows
+     - Cs is moved to VCLAMP at hold, the OTA's positive input carries a
+       replica summing node, Cs and Cf are doubled and Cclamp is 500 fF.
+     - convert bench, ``vsh_zero_mv``
+   * - 4
+     - The Miller capacitance of M1 takes the LSB to about 18 mV, under the
+       specification's 20 mV.
+     - misses a requirement
+     - M1 is narrow (0.42 um), A is about 15 and Cclamp is 500 fF.
+     - convert bench, ``lsb_mv``
+   * - 5
+     - Cinj is 2.65 fF at typical, 3.46 fF at slow_cold and 1.98 fF at
+       fast_hot, so charges programmed on the typical value are 31% high or
+       25% low.
+     - misses gain_after_trim
+     - The tester scales its steps by the measured injection capacitance.
+     - convert bench, ``cinj_ff``; trimmed bench
+   * - 6
+     - 4% trim steps about code 8 span 0.731 to 1.316, not the intended range.
+     - degrades margin
+     - 3.5% steps, 0.760 to 1.273 of the centre span.
+     - ladder bench, ``trim_step_max_pct``
+   * - 7
+     - Test charges of 1475 and 1525 e- are closer than one trim step, so
+       about one search in six ends without a split.
+     - degrades margin
+     - 1474 and 1526 e-, half a trim step either side of 1500 e-.
+     - tester tests (known ramp), trimmed bench
+   * - 8
+     - Releasing the latch-side clamps first leaves stage 1's injection
+       unstored.
+     - planted fault escapes
+     - Release order is input clamps, A2-input clamps, then latch-input
+       clamps (REL0 at 400 ns, REL1 at 450 ns, REL2 at 500 ns of a row).
+     - SAR logic timing in the convert bench, offset bench
+   * - 9
+     - The resolve bench timed only the latch after a free half period.
+     - row not really measured
+     - The 6 mV step arrives at the DAC edge through the tap impedance and
+       the time runs from the latch edge to a valid output.
+     - resolve bench
+   * - 10
+     - The latch offset (15 mV sigma) over a preamplifier gain of 22 gives
+       0.68 mV of residual, far above switch injection.
+     - degrades margin
+     - Preamplifier gain of at least 40.
+     - offset bench
+   * - 11
+     - Integrating the VINJ current while the pixel integrates reads only
+       Cinj (dV - dVDIODE), 17% low, so the gain row would pass on a wrong
+       gain.
+     - misses gain_after_trim
+     - The injected charge is Cinj times the VINJ step. Cinj is measured
+       from the current of a VINJ step taken while RST holds DIODE.
+     - convert bench, ``cinj_ff``; trimmed bench
+   * - 12
+     - At slow_cold no NMOS or PMOS switch conducts at a 1.0 V clamp level
+       (400 MOhm and 170 kOhm per um in the switch table), so auto-zero
+       can't settle.
+     - blocks the design
+     - The comparator's clamp levels and switches are chosen from the
+       slow_cold switch table (see the comparator section of the datasheet).
+     - offset bench at slow_cold
+   * - 13
+     - A 6 mV overdrive after an opposite decision of several LSB needs the
+       preamplifier to recover from clipping, which a step from balance does
+       not test.
+     - row not really measured
+     - The resolve bench makes an opposite decision of at least 4 LSB in the
+       cycle before the 6 mV overdrive.
+     - resolve bench
+   * - 14
+     - In hold the comparator loads VSH with only its input network, so the
+       OTA has its lightest load and highest crossover there.
+     - misses sh_phase_margin
+     - sh_loop measures the auto-zero, transfer and hold phases and reports
+       the smallest margin.
+     - sh_loop bench

@@ -1,0 +1,181 @@
+# ---------------------------------------------------------------------------
+# simulate.py    the transistor column as the tester's reader
+# ---------------------------------------------------------------------------
+"""Drives ngspice decks of the whole column for the trim search."""
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from dulsar import tester
+
+ELECTRON = tester.ELEMENTARY_CHARGE_C
+
+# ----------------------------------------------------------------- row timing
+# Rows follow benches/fixture.sp: the first row starts at 150 ns, a row is
+# 1.6 us, DOUT is read 1060 ns into the row after the one that injected.
+FIRST_ROW_NS = 150
+ROW_NS = 1600
+INJECT_NS = 1000
+RETURN_NS = 240
+READ_NS = 1060
+EDGE_NS = 10
+VINJ_BASE = 1.0
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def row_start(row):
+    return FIRST_ROW_NS + ROW_NS * row
+
+
+def parse_figures(text):
+    """Figures printed as 'name = value'; a value that is not a number fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError as error:
+            raise SimulationError(f"figure {name} has no numeric value: {value!r}") from error
+        if math.isnan(number):
+            raise SimulationError(f"figure {name} is not a number")
+        figures[name] = number
+    return figures
+
+
+def require(figures, *names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError("missing figures: " + ", ".join(missing))
+    return [figures[name] for name in names]
+
+
+# ----------------------------------------------------------------- decks
+def injection_source(steps_v, calibration_v=0.0):
+    """VINJ steps down by steps_v[i] in row i and back while RST is high in row i + 1.
+
+    A calibration step is made before the first row's reset and taken back
+    while RST holds DIODE, so its current integral measures Cinj.
+    """
+    points = [(0, VINJ_BASE)]
+    if calibration_v:
+        start = row_start(0)
+        points += [(start + 100, VINJ_BASE), (start + 100 + EDGE_NS, VINJ_BASE - calibration_v),
+                   (start + RETURN_NS, VINJ_BASE - calibration_v),
+                   (start + RETURN_NS + 2 * EDGE_NS, VINJ_BASE)]
+    for row, step in enumerate(steps_v):
+        down = row_start(row) + INJECT_NS
+        back = row_start(row + 1) + RETURN_NS
+        points += [(down, VINJ_BASE), (down + EDGE_NS, VINJ_BASE - step),
+                   (back, VINJ_BASE - step), (back + 2 * EDGE_NS, VINJ_BASE)]
+    text = " ".join(f"{time}n {level:.6f}" for time, level in points)
+    return f"Vinj_src vinj_src 0 pwl({text})\nRinj vinj_src vinj 1k\n"
+
+
+def prologue(title, header, netlist):
+    return (f"{title}\n.include {header}\n.include {netlist}\n.option num_threads=1\n")
+
+
+def trial_deck(header, netlist, trim, steps_v, calibration_v=0.0):
+    rows = len(steps_v) + 1
+    stop = row_start(rows - 1) + READ_NS + 40 if steps_v else row_start(0) + 400
+    lines = [prologue("dulsar trim trial", header, netlist),
+             f".param trim={trim}\n",
+             '.include "$ROOT/benches/fixture.sp"\n',
+             injection_source(steps_v, calibration_v),
+             ".control\nset num_threads=1\n",
+             "save v(dout3) v(dout2) v(dout1) v(dout0) v(vdd) v(vinj_src) i(vinj_src)\n",
+             f"tran 1n {stop}n 0 2n\n",
+             "meas tran supply find v(vdd) at=100n\n"]
+    if calibration_v:
+        start = row_start(0)
+        lines.append(f"meas tran low find v(vinj_src) at={start + RETURN_NS - 5}n\n")
+        lines.append(f"meas tran high find v(vinj_src) at={start + RETURN_NS + 50}n\n")
+        lines.append(f"meas tran charge integ i(vinj_src) from={start + RETURN_NS - 5}n "
+                     f"to={start + 300}n\n")
+        lines.append('let cinj = abs(charge) / (high - low)\necho "cinj_f = $&cinj"\n')
+    for index in range(len(steps_v)):
+        at = row_start(index + 1) + READ_NS
+        for bit in range(4):
+            lines.append(f"let bit{bit} = -1\nmeas tran bit{bit} find v(dout{bit}) at={at}n\n")
+        lines.append("if (bit3 lt 0) or (bit2 lt 0) or (bit1 lt 0) or (bit0 lt 0)\n"
+                     f"  echo \"error: code {index} was not read\"\n  quit 1\nend\n")
+        lines.append("let code = 8 * (bit3 gt supply / 2) + 4 * (bit2 gt supply / 2)"
+                     " + 2 * (bit1 gt supply / 2) + (bit0 gt supply / 2)\n")
+        lines.append(f'echo "code_{index} = $&code"\n')
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def bench_deck(root, bench, header, netlist, **values):
+    """A bench deck of benches/ with the corner's models and some parameters replaced."""
+    text = (Path(root) / "benches" / f"{bench}.sp").read_text()
+    title, body = text.split("\n", 1)
+    for name, value in values.items():
+        body, count = re.subn(rf"\b{name}=[0-9.]+[a-z]*\b", f"{name}={value}", body)
+        if count != 1:
+            raise SimulationError(f"benches/{bench}.sp has {count} settings of {name}, not one")
+    return prologue(title, header, netlist) + body
+
+
+def convert_deck(root, header, netlist, trim, cinj_f):
+    """The convert bench at another trim, with charges scaled to the measured Cinj."""
+    return bench_deck(root, "convert", header, netlist, trim=trim, cinj=f"{cinj_f:.6e}")
+
+
+# ----------------------------------------------------------------- runs
+def run_deck(text, folder, name, root=None, timeout=1800):
+    folder = Path(folder)
+    environment = dict(os.environ, ROOT=str(root or Path(__file__).resolve().parent.parent))
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout, env=environment)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name} timed out after {timeout} s") from error
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{name} failed (exit {result.returncode}), see {log}")
+    for line in result.stdout.splitlines():
+        if line.startswith("error:"):
+            raise SimulationError(f"{name}: {line}")
+    return parse_figures(result.stdout)
+
+
+class Column:
+    """The transistor column at one corner, read as the tester reads a die."""
+
+    def __init__(self, header, netlist, folder, cinj_f=None):
+        self.header = header
+        self.netlist = netlist
+        self.folder = Path(folder)
+        self.cinj_f = cinj_f
+        self.runs = 0
+
+    def measure_cinj(self, step_v=0.1):
+        deck = trial_deck(self.header, self.netlist, 8, [], calibration_v=step_v)
+        (self.cinj_f,) = require(run_deck(deck, self.folder, "calibrate"), "cinj_f")
+        return self.cinj_f
+
+    def steps(self, charges_e):
+        if not self.cinj_f:
+            raise SimulationError("Cinj must be measured before charges are injected")
+        return [-tester.injection_step_v(charge, self.cinj_f) for charge in charges_e]
+
+    def read(self, trim, charges_e):
+        self.runs += 1
+        deck = trial_deck(self.header, self.netlist, trim, self.steps(charges_e))
+        figures = run_deck(deck, self.folder, f"trial{self.runs}_trim{trim}")
+        return [int(value) for value in require(figures, *(f"code_{index}" for index in range(len(charges_e))))]

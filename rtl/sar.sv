@@ -1,0 +1,139 @@
+// ---------------------------------------------------------------------------
+// sar.sv    row sequencer and 4-bit successive approximation
+// ---------------------------------------------------------------------------
+module sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cmp,
+    input  logic [3:0] trim,
+    // pixel
+    output logic       sel,
+    output logic       rst,
+    output logic       clamp,
+    // sample-and-hold
+    output logic       az_sh,
+    output logic       xfer,
+    output logic       hold,
+    // comparator
+    output logic       az,
+    output logic       rel0,
+    output logic       rel1,
+    output logic       rel2,
+    output logic       latch,
+    // dac
+    output logic [3:0] code,
+    output logic [3:0] trim_q,
+    // result
+    output logic [3:0] dout,
+    output logic       valid
+);
+
+  // ------------------------------------------------------------- cycle count
+  localparam logic [3:0] LAST = 4'd15;
+
+  logic [3:0] cycle;
+  logic       running;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cycle   <= LAST;
+      running <= 1'b0;
+    end else if (cycle == LAST) begin
+      running <= start;
+      cycle   <= start ? 4'd0 : LAST;
+    end else begin
+      cycle <= cycle + 4'd1;
+    end
+  end
+
+  // ------------------------------------------------------------- rising-edge phases
+  function automatic logic in_range(input logic [3:0] value, input logic [3:0] first, input logic [3:0] last);
+    return value >= first && value <= last;
+  endfunction
+
+  logic [3:0] next_cycle;
+  logic       next_running;
+  assign next_running = (cycle == LAST) ? start : running;
+  assign next_cycle   = (cycle == LAST) ? (start ? 4'd0 : LAST) : cycle + 4'd1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sel    <= 1'b0;
+      rst    <= 1'b0;
+      clamp  <= 1'b0;
+      az_sh  <= 1'b0;
+      xfer   <= 1'b0;
+      hold   <= 1'b0;
+      rel0   <= 1'b0;
+      rel2   <= 1'b0;
+      trim_q <= 4'd8;
+    end else begin
+      sel   <= next_running && in_range(next_cycle, 4'd0, 4'd5);
+      rst   <= next_running && next_cycle == 4'd2;
+      clamp <= next_running && in_range(next_cycle, 4'd2, 4'd4);
+      az_sh <= next_running && in_range(next_cycle, 4'd0, 4'd1);
+      xfer  <= next_running && in_range(next_cycle, 4'd2, 4'd3);
+      hold  <= next_running && in_range(next_cycle, 4'd4, 4'd15);
+      rel0  <= next_running && in_range(next_cycle, 4'd4, 4'd9);
+      rel2  <= next_running && in_range(next_cycle, 4'd5, 4'd9);
+      if (next_cycle == 4'd0) trim_q <= trim;
+    end
+  end
+
+  // ------------------------------------------------------------- falling-edge phases
+  // The A2-input clamps open and the INN capacitor leaves VSH half a cycle
+  // after the clamps before them, so each release is stored by the next stage.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rel1 <= 1'b0;
+      az   <= 1'b1;
+    end else begin
+      rel1 <= running && in_range(cycle, 4'd4, 4'd9);
+      az   <= !(running && in_range(cycle, 4'd5, 4'd9));
+    end
+  end
+
+  // ------------------------------------------------------------- latch strobe
+  // Strobe on the low half of cycles 6 to 9. The enable is held in a latch
+  // that is open while the clock is high, so the strobe cannot glitch.
+  logic strobe_window;
+  logic strobe_enable;
+
+  assign strobe_window = running && in_range(cycle, 4'd6, 4'd9);
+
+  always_latch begin
+    if (clk) strobe_enable = strobe_window;
+  end
+
+  assign latch = strobe_enable & ~clk;
+
+  // ------------------------------------------------------------- search
+  logic [3:0] trial;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code  <= 4'd0;
+      trial <= 4'd0;
+      dout  <= 4'd0;
+      valid <= 1'b0;
+    end else begin
+      valid <= 1'b0;
+      if (running && cycle == 4'd4) begin
+        code  <= 4'b1000;
+        trial <= 4'b1000;
+      end else if (running && in_range(cycle, 4'd6, 4'd9)) begin
+        if (trial == 4'b0001) begin
+          dout  <= cmp ? code : code & ~trial;
+          valid <= 1'b1;
+          code  <= 4'd0;
+          trial <= 4'd0;
+        end else begin
+          code  <= (cmp ? code : code & ~trial) | (trial >> 1);
+          trial <= trial >> 1;
+        end
+      end
+    end
+  end
+
+endmodule

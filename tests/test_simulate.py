@@ -1,0 +1,83 @@
+# ---------------------------------------------------------------------------
+# test_simulate.py    deck writing and figure reading for the trim search
+# ---------------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import pytest
+
+from dulsar import simulate
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+
+
+# ----------------------------------------------------------------- figures
+def test_figures_read_from_log():
+    figures = simulate.parse_figures((CASES / "trial_log.txt").read_text())
+    assert figures["code_0"] == 14
+    assert figures["code_1"] == 15
+    assert figures["cinj_f"] == pytest.approx(2.645e-15)
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(simulate.SimulationError):
+        simulate.parse_figures((CASES / "trial_log_garbled.txt").read_text())
+
+
+def test_missing_figure_fails():
+    figures = simulate.parse_figures("code_0 = 3\n")
+    with pytest.raises(simulate.SimulationError):
+        simulate.require(figures, "code_0", "code_1")
+
+
+def test_nan_fails():
+    with pytest.raises(simulate.SimulationError):
+        simulate.parse_figures("cinj_f = nan\n")
+
+
+# ----------------------------------------------------------------- injection
+def pwl_points(text):
+    body = re.search(r"pwl\((.*)\)", text).group(1).split()
+    return [(float(body[index].rstrip("n")), float(body[index + 1])) for index in range(0, len(body), 2)]
+
+
+def test_steps_go_down_in_their_row_and_back_in_reset():
+    points = pwl_points(simulate.injection_source([0.05, 0.02]))
+    levels = dict(points)
+    first, second = simulate.row_start(0), simulate.row_start(1)
+    assert levels[first + simulate.INJECT_NS + simulate.EDGE_NS] == pytest.approx(simulate.VINJ_BASE - 0.05)
+    assert levels[second + simulate.INJECT_NS + simulate.EDGE_NS] == pytest.approx(simulate.VINJ_BASE - 0.02)
+    back = second + simulate.RETURN_NS + 2 * simulate.EDGE_NS
+    assert levels[back] == pytest.approx(simulate.VINJ_BASE)
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+
+
+def test_steps_scale_with_measured_capacitance():
+    column = simulate.Column("header", "netlist", "/tmp", cinj_f=2.0e-15)
+    small, = column.steps([1000])
+    column.cinj_f = 4.0e-15
+    large, = column.steps([1000])
+    assert small == pytest.approx(1000 * simulate.ELECTRON / 2.0e-15)
+    assert small == pytest.approx(2 * large)
+
+
+def test_charges_need_a_measured_capacitance():
+    with pytest.raises(simulate.SimulationError):
+        simulate.Column("header", "netlist", "/tmp").steps([1500])
+
+
+# ----------------------------------------------------------------- decks
+def test_convert_deck_takes_trim_and_capacitance():
+    text = simulate.convert_deck(ROOT, "h.spice", "n.spice", 11, 3.1e-15)
+    assert ".param trim=11" in text
+    assert "cinj=3.100000e-15" in text
+    assert text.splitlines()[1] == ".include h.spice"
+
+
+def test_convert_deck_refuses_a_changed_bench(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/convert.sp").write_text("title\n.param trim=8\n")
+    with pytest.raises(simulate.SimulationError):
+        simulate.convert_deck(tmp_path, "h", "n", 3, 2e-15)
