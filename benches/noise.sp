@@ -9,7 +9,7 @@ pixel and S/H noise estimate
 * suppression of the low-frequency noise is credited. ngspice gives the
 * integrated output noise in volts.
 .option num_threads=1
-.param reset=1 hold=0 vdiode=0.77
+.param reset=0 hold=0
 .include blocks/sample_hold.sp
 
 * ---------------------------------------------------------------- supplies and references
@@ -48,8 +48,9 @@ Cw_vsh   VSH VSS 110f
 
 * ---------------------------------------------------------------- DC for floating nodes
 * 1 GH holds the floating nodes at their DC level and is open above 1 kHz.
-Vdiode   DIODE_DC 0 {vdiode}
-Ldiode   DIODE_DC DIODE 1g
+* The pixel's DC loop is closed through 1 GH from OUT to DIODE, as in reset,
+* so DIODE sits at its own reset level at every corner.
+Ldiode   xpixel.out DIODE 1g
 Lcol     VCLAMP COL 1g
 Lsum     xsh.sum VSH 1g
 Lref     xsh.ref VZ  1g
@@ -57,13 +58,6 @@ Iin      0 DIODE dc 0 ac 1
 
 .control
 set num_threads=1
-
-* reset level of DIODE
-op
-let diode_op = v(diode)
-alterparam vdiode = $&diode_op
-alterparam reset = 0
-reset
 
 * charge gain from DIODE to COL
 ac lin 1 10k 10k
@@ -91,7 +85,7 @@ set hold_v2 = "$&v2"
 
 * sampled kT/C: clamp island, summing node and replica
 let q_e = 1.602e-19
-let kt = 1.381e-23*(273.15 + 27)
+let kt = 1.381e-23*(273.15 + @rz[temp])
 let gain_q = $gain_q
 let c_island = 200e-15 + 60e-15 + 18e-15
 let c_sum = 170e-15

@@ -10,12 +10,12 @@ Cdiode     DIODE VSS 10f
 Xinject    VINJ  DIODE sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.65 fF at typical
 
 * ---------------------------------------------------------------- amplifier
-Xinput     OUT DIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gain 24 at 3 uA, flat within 8% over the corners, gm/ID 15 near L 0.15 (gmid_nfet_typical.csv)
+Xinput     OUT DIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gain 24 at 3 uA (22 to 28 over the corners), gm/ID 15, gm/gds 21 at L 0.15 and 77 at L 0.3 (gmid_nfet_typical.csv)
 Xload      OUT BPIX  VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=2 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ 3 uA from the 2 uA BPIX unit, gm/gds 700 at L 2 (gmid_pfet_typical.csv)
 
 * ---------------------------------------------------------------- reset
 * Transmission gate, its PMOS driven through a local inverter. The PMOS is LVT,
-* because at slow_cold the reset level is 0.89 V, where standard devices barely
+* because at slow_cold the reset level is 0.87 V, where standard devices barely
 * conduct. Its width balances the NMOS's injection on DIODE at typical.
 Xinvert_n  RESET_B RST VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter 0.42/0.84 (delay_typical.csv)
 Xinvert_p  RESET_B RST VDD VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -170,3 +170,151 @@ Cause: the default sparse solver. A 3.3 us section took 21.6 s with it and
 
 Fix: the column's fixture selects KLU for transient runs. KLU is not used
 for .noise.
+
+4.2 Logic silent when its library is not found
+----------------------------------------------
+
+The trim search's first decks read code 0 for every charge while the convert
+bench, run by the sign-off command, converted correctly.
+
+Cause: ngspice fills in an environment variable in an .include path but not
+in a model card, so d_cosim was handed the literal path
+``$ROOT/build/sar_cosim.so``. It printed an error, left every logic output
+at rest and let the transient go on.
+
+Fix: the deck writer inlines the project's includes and fills in the root
+itself. Every column deck now requires one VALID pulse per row and exits
+with an error otherwise.
+
+4.3 Injection capacitance from a ringing current
+------------------------------------------------
+
+The current integral of the VINJ step gave 4.7 fF and then 0.29 fF for a
+2.65 fF capacitor.
+
+Cause: the first row after power-up starts DIODE far from its reset level,
+and trapezoidal integration rings in the capacitor current after the reset
+edge, with an amplitude far above the step's own current.
+
+Fix: the calibration step is taken in the second row, and the calibration
+deck uses Gear integration. It measures 2.656 fF at typical against 2.645 fF
+for the kit's capacitor.
+
+4.4 Zero-charge reading of the first rows
+-----------------------------------------
+
+The first convert run read VSH 25 mV below VZ for the zero-charge row, which
+was the second row after power-up, while the 50 e- row that followed was
+within 1 mV of its ideal level.
+
+Cause: the pixel starts from its operating point, not from its reset level,
+so the first row's clamp stores a wrong reference.
+
+Fix: the convert bench and the trim decks convert nothing in their first row
+(the convert bench in its first two rows).
+
+4.5 Front-end gain against the DAC at trim 8
+--------------------------------------------
+
+With VFS at 1.4 V the convert bench read codes 12 to 14 one high at trim 8.
+
+Cause: the front end gives 24.6 mV per 100 e- at typical, and the DAC's LSB
+at trim 8 was 23.5 mV, 4.6% less.
+
+Fix: VFS is 1.45 V, which gives a DAC LSB of 24.57 mV at trim 8 and leaves
+the ladder's ratios, and so its DNL and trim steps, as they were.
+
+4.6 Noise bench at the extreme corners
+--------------------------------------
+
+The noise bench gave 260 e- at slow_cold and 214 e- at fast_hot, with a
+charge gain 50 times below typical.
+
+Cause: DIODE's DC level was taken from an operating point with RST on and
+forced through 1 GH, and the small error of that level drove the open-loop
+pixel amplifier to a rail.
+
+Fix: the 1 GH inductor now closes the pixel's DC loop from OUT to DIODE.
+The estimate is 42.4, 42.8 and 41.6 e- at typical, slow_cold and fast_hot.
+
+5 Front end
+===========
+
+5.1 S/H auto-zero against the pixel's clamp and reset
+-----------------------------------------------------
+
+A third of the sampled charge leaked at typical (VSH 0.27 V for an expected
+0.37 V).
+
+Cause: AZ_SH falls on the clock edge on which CLAMP and RST rise, and these
+pull COL by the whole signal within a nanosecond while the auto-zero switch
+still conducts.
+
+Fix: Cs leaves COL when AZ_SH falls and sits on VCLAMP from the transfer
+on. A 100 kOhm res_high_po in the sampling path gives the plate an 11 ns
+time constant, and an RC on the gate of the transfer plate switch puts the
+plate on VCLAMP about 4 ns after the auto-zero switches open.
+
+5.2 Pixel reset loop phase margin
+---------------------------------
+
+The reset loop had 48 degrees of phase margin at slow_cold.
+
+Cause: the reset level is 0.87 to 0.89 V at slow_cold, where an NMOS switch
+with its gate at 1.62 V and a standard PMOS both barely conduct, so the
+switch resistance into DIODE made a second pole near crossover.
+
+Fix: a transmission gate whose PMOS is a pfet_01v8_lvt, driven through an
+inverter inside the pixel. The margin is 96.8, 95.1 and 96.6 degrees at
+typical, slow_cold and fast_hot.
+
+5.3 Drift of the pixel output after reset
+-----------------------------------------
+
+The zero-charge reading was about 2 LSB with the plan's 500 fF clamp
+capacitor.
+
+Cause: after RST opens, the switch's charge injection on DIODE is amplified
+by the pixel and OUT settles with a time constant of about 200 ns. What is
+left at the clamp's release is read in the next frame as signal.
+
+Fix: Cclamp of 200 fF (clamp division about 0.6) and a reset PMOS sized to
+balance the NMOS's injection at typical. VSH at zero charge is +3.0, +12.4
+and +2.0 mV at typical, slow_cold and fast_hot, so slow_cold still misses
+the 0.15 LSB budget (zero_charge_offset is on the pending list).
+
+5.4 Pixel gain spread
+---------------------
+
+With M1 at W 0.42 um and L 0.15 um the conversion gain at fast_hot fell to
+0.80 of typical, the edge of the trim range.
+
+Cause: short-channel output conductance.
+
+Fix: L 0.18 um. The LSB at the comparator is 24.25, 26.44 and 21.84 mV at
+typical, slow_cold and fast_hot (front_gain bench), 1.09 and 0.90 of
+typical.
+
+5.5 OTA output at VZ
+--------------------
+
+The folded cascode's DC gain was 43 dB with its output at 0.25 V.
+
+Cause: the NMOS sink and cascode share 0.25 V at the lowest output level.
+
+Fix: 1 uA output branches, weak-inversion cascodes (W 4 um, L 1 um), wide
+sinks and a 75 kOhm drop from the sink gate to the cascode gate. The gain
+is 470 at 0.25 V and 2000 at 0.65 V (typical), and the stand-alone S/H gain
+is 1.994, 1.996 and 1.992 at the three corners.
+
+5.6 Noise
+---------
+
+The ENC estimate is about 42 e- at every corner against the 30 e- stretch
+row.
+
+Cause: flicker and thermal noise of M1 (0.42 x 0.18 um) at the pixel's
+output, which the correlated double sampling over 1.3 us does not remove
+above about 100 kHz.
+
+Fix: none yet. The stretch row is printed as missed.

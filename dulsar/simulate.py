@@ -14,16 +14,21 @@ ELECTRON = tester.ELEMENTARY_CHARGE_C
 
 # ----------------------------------------------------------------- row timing
 # Rows follow benches/fixture.sp: the first row starts at 150 ns, a row is
-# 1.6 us, DOUT is read 1060 ns into the row after the one that injected.
+# 1.6 us, DOUT is read 1060 ns into the row after the one that injected. The
+# first row only brings the pixel from its power-up state to its reset level.
 FIRST_ROW_NS = 150
 ROW_NS = 1600
 INJECT_NS = 1000
 RETURN_NS = 240
 READ_NS = 1060
 EDGE_NS = 10
+SETTLE_ROWS = 1
+CALIBRATION_ROW = SETTLE_ROWS
+CALIBRATION_NS = 250
 VINJ_BASE = 1.0
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+ROOT_INCLUDE = re.compile(r'^\.include "\$ROOT/([^"]+)"\s*$', re.M)
 
 
 class SimulationError(RuntimeError):
@@ -61,18 +66,20 @@ def require(figures, *names):
 
 # ----------------------------------------------------------------- decks
 def injection_source(steps_v, calibration_v=0.0):
-    """VINJ steps down by steps_v[i] in row i and back while RST is high in row i + 1.
+    """VINJ steps down by steps_v[i] in row SETTLE_ROWS + i and back while RST
+    is high in the row after.
 
-    A calibration step is made before the first row's reset and taken back
-    while RST holds DIODE, so its current integral measures Cinj.
+    A calibration step is made in the second row, before its reset, and taken
+    back while RST holds DIODE, so its current integral measures Cinj. The
+    first row is left out because DIODE starts far from its reset level.
     """
     points = [(0, VINJ_BASE)]
     if calibration_v:
-        start = row_start(0)
+        start = row_start(CALIBRATION_ROW)
         points += [(start + 100, VINJ_BASE), (start + 100 + EDGE_NS, VINJ_BASE - calibration_v),
-                   (start + RETURN_NS, VINJ_BASE - calibration_v),
-                   (start + RETURN_NS + 2 * EDGE_NS, VINJ_BASE)]
-    for row, step in enumerate(steps_v):
+                   (start + CALIBRATION_NS, VINJ_BASE - calibration_v),
+                   (start + CALIBRATION_NS + EDGE_NS, VINJ_BASE)]
+    for row, step in enumerate(steps_v, start=SETTLE_ROWS):
         down = row_start(row) + INJECT_NS
         back = row_start(row + 1) + RETURN_NS
         points += [(down, VINJ_BASE), (down + EDGE_NS, VINJ_BASE - step),
@@ -86,25 +93,31 @@ def prologue(title, header, netlist):
 
 
 def trial_deck(header, netlist, trim, steps_v, calibration_v=0.0):
-    rows = len(steps_v) + 1
-    stop = row_start(rows - 1) + READ_NS + 40 if steps_v else row_start(0) + 400
+    rows = SETTLE_ROWS + len(steps_v) + 1
+    stop = row_start(rows - 1) + READ_NS + 40
     lines = [prologue("dulsar trim trial", header, netlist),
              f".param trim={trim}\n",
+             # Trapezoidal integration rings in the injection current after
+             # the reset edge, enough to spoil its integral; Gear does not.
+             ".option method=gear\n" if calibration_v else "",
              '.include "$ROOT/benches/fixture.sp"\n',
              injection_source(steps_v, calibration_v),
              ".control\nset num_threads=1\n",
-             "save v(dout3) v(dout2) v(dout1) v(dout0) v(vdd) v(vinj_src) i(vinj_src)\n",
+             "save v(valid) v(dout3) v(dout2) v(dout1) v(dout0) v(vdd) v(vinj_src) i(vinj_src)\n",
              f"tran 1n {stop}n 0 2n\n",
-             "meas tran supply find v(vdd) at=100n\n"]
+             "meas tran supply find v(vdd) at=100n\n",
+             "let half = supply / 2\nlet valid_last = -1\n",
+             f"meas tran valid_last when v(valid)=$&half rise={rows}\n",
+             "if valid_last lt 0\n  echo \"error: the SAR logic did not raise VALID in every row\"\n"
+             "  quit 1\nend\n"]
     if calibration_v:
-        start = row_start(0)
-        lines.append(f"meas tran low find v(vinj_src) at={start + RETURN_NS - 5}n\n")
-        lines.append(f"meas tran high find v(vinj_src) at={start + RETURN_NS + 50}n\n")
-        lines.append(f"meas tran charge integ i(vinj_src) from={start + RETURN_NS - 5}n "
-                     f"to={start + 300}n\n")
+        start = row_start(CALIBRATION_ROW) + CALIBRATION_NS
+        lines.append(f"meas tran low find v(vinj_src) at={start - 5}n\n")
+        lines.append(f"meas tran high find v(vinj_src) at={start + 40}n\n")
+        lines.append(f"meas tran charge integ i(vinj_src) from={start - 5}n to={start + 48}n\n")
         lines.append('let cinj = abs(charge) / (high - low)\necho "cinj_f = $&cinj"\n')
     for index in range(len(steps_v)):
-        at = row_start(index + 1) + READ_NS
+        at = row_start(SETTLE_ROWS + index + 1) + READ_NS
         for bit in range(4):
             lines.append(f"let bit{bit} = -1\nmeas tran bit{bit} find v(dout{bit}) at={at}n\n")
         lines.append("if (bit3 lt 0) or (bit2 lt 0) or (bit1 lt 0) or (bit0 lt 0)\n"
@@ -133,9 +146,20 @@ def convert_deck(root, header, netlist, trim, cinj_f):
 
 
 # ----------------------------------------------------------------- runs
+def expand(text, root):
+    """Inlines the project's includes and fills in $ROOT, which ngspice
+    leaves alone in a model card such as d_cosim's library path."""
+    def inline(match):
+        return expand((Path(root) / match.group(1)).read_text(), root)
+
+    return ROOT_INCLUDE.sub(inline, text).replace("$ROOT", str(root))
+
+
 def run_deck(text, folder, name, root=None, timeout=1800):
     folder = Path(folder)
-    environment = dict(os.environ, ROOT=str(root or Path(__file__).resolve().parent.parent))
+    root = Path(root or Path(__file__).resolve().parent.parent)
+    text = expand(text, root)
+    environment = dict(os.environ, ROOT=str(root))
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"

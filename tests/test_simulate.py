@@ -45,7 +45,8 @@ def pwl_points(text):
 def test_steps_go_down_in_their_row_and_back_in_reset():
     points = pwl_points(simulate.injection_source([0.05, 0.02]))
     levels = dict(points)
-    first, second = simulate.row_start(0), simulate.row_start(1)
+    first = simulate.row_start(simulate.SETTLE_ROWS)
+    second = simulate.row_start(simulate.SETTLE_ROWS + 1)
     assert levels[first + simulate.INJECT_NS + simulate.EDGE_NS] == pytest.approx(simulate.VINJ_BASE - 0.05)
     assert levels[second + simulate.INJECT_NS + simulate.EDGE_NS] == pytest.approx(simulate.VINJ_BASE - 0.02)
     back = second + simulate.RETURN_NS + 2 * simulate.EDGE_NS
