@@ -1,7 +1,7 @@
 dulsar convert: sixteen code-centre charges through the whole column
-* ---------------------------------------------------------------------------
+* ============================================================================
 * convert.sp    sixteen code-centre charges, trim at its centre
-* ---------------------------------------------------------------------------
+* ============================================================================
 .option num_threads=1
 .param trim=8
 .include "$ROOT/benches/fixture.sp"

@@ -1,6 +1,6 @@
-* ---------------------------------------------------------------------------
+* ============================================================================
 * fixture.sp    column with its references, clock and trim pins
-* ---------------------------------------------------------------------------
+* ============================================================================
 * The deck that includes this sets trim and drives VINJ itself.
 * KLU runs the column about twice as fast as the default solver here. It
 * is not used for .noise, where it gives wrong results.
@@ -13,7 +13,7 @@
 Vdd  vdd 0 {vdd}
 
 * ----------------------------------------------------------------- references
-.param vref_cmp=1.2 vref_cml=1.2 vref_fs=1.45
+.param vref_cmp=1.2 vref_cml=1.3 vref_fs=1.49
 * Reference buffers of the chip: 1 kOhm output with 10 pF at the pin
 Vz    vz_src    0 0.25
 Rz    vz_src    vz    1k

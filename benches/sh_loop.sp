@@ -61,8 +61,11 @@ Xslow_xfer   XFER_LATE VSS      sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 Xsample_a    SUM PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 Xsample_b    SUM PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 Xfeedback    SUM VSH   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-Xzero        VSH AZ_SH   SUM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xzero_ref    VZ  AZ_SH   REF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xzero        VSH AZ_ZERO SUM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xzero_ref    VZ  AZ_ZERO REF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdelay_zero  AZ_SH    AZ_ZERO   VSS sky130_fd_pr__res_high_po w=0.35 l=92
+Xslow_zero   AZ_ZERO  VSS       sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+Xfast_zero   AZ_ZERO  AZ_ZERO   AZ_SH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xreplica_a   REF VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 Xreplica_b   REF VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 Xreplica_c   REF VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85

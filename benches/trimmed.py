@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-# ---------------------------------------------------------------------------
+# ============================================================================
 # trimmed.py    tester's trim search on the transistor column
-# ---------------------------------------------------------------------------
+# ============================================================================
 """Runs the production trim search at one corner, then sixteen conversions.
 
 The charges are Cinj times the VINJ step, with Cinj measured from a step

@@ -1,6 +1,6 @@
-* ---------------------------------------------------------------------------
+* ============================================================================
 * column.sp    dulsar column: blocks, SAR logic and switch drivers
-* ---------------------------------------------------------------------------
+* ============================================================================
 * The SAR logic runs in d_cosim. Its model card (sar_logic) is given by the
 * deck, because the library's path is only known there.
 .subckt column VDD VSS IBIAS VZ VCLAMP VCMP VCML VFS VINJ CLK RST_N START

@@ -88,7 +88,7 @@ Xcode3_0    half0        CODE3_B  VDAC        VSS  sky130_fd_pr__nfet_01v8 w=2 l
 Xcode3_1    half1        CODE3    VDAC        VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 11 kOhm at 0.70 V (switch_slow_cold.csv)
 
 * ---------------------------------------------------------------- trim selection tree, TRIM3 at VFS
-* PMOS switches sit at VFS (1.45 V), where a 6 um pfet is 1.2 kOhm at slow_cold
+* PMOS switches sit at VFS (1.49 V), where a 6 um pfet is 1.2 kOhm at slow_cold
 * (switch_slow_cold.csv). The four in series add 4 kOhm to a 120 kOhm string.
 * The n-well is tied to VFS, the highest node of the tree.
 Xtrim0_0    trim_tap0    TRIM0    trim_pair0  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.2 kOhm at 1.40 V (switch_slow_cold.csv)

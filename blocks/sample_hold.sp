@@ -28,11 +28,22 @@ Xfeedback    SUM VSH   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cf, 50 fF
 * ---------------------------------------------------------------- auto-zero and replica
 * The replica node carries the same capacitance and switch as SUM, so the
 * auto-zero pedestal reaches both OTA inputs.
-Xzero        VSH    AZ_SH SUM  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 kOhm/um at 0.25 V (switch_typical.csv)
-Xzero_ref    VZ     AZ_SH REF  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to zero
+Xzero        VSH    AZ_ZERO SUM  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 kOhm/um at 0.25 V (switch_typical.csv)
+Xzero_ref    VZ     AZ_ZERO REF  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to zero
 Xreplica_a   REF VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 3 x 50 fF, as Cs plus Cf
 Xreplica_b   REF VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 Xreplica_c   REF VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* ---------------------------------------------------------------- zero switch timing
+* HOLD falls on the edge on which AZ_SH rises. If the zero switch shorts the
+* held VSH onto SUM while plate_hold still conducts, part of the kick through Cs
+* leaves the plate for VCLAMP, and the next row reads it as signal (image lag).
+* The RC closes both zero switches 3 to 4 ns late, after plate_hold has opened.
+* The diode discharges AZ_ZERO within about 1 ns of AZ_SH falling, so auto-zero
+* still ends before plate_xfer moves the plate.
+Xdelay_zero  AZ_SH   AZ_ZERO VSS sky130_fd_pr__res_high_po w=0.35 l=92 $ 100 kOhm, as delay_xfer
+Xslow_zero   AZ_ZERO VSS     sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4    $ 40 fF, 4 ns with delay_zero
+Xfast_zero   AZ_ZERO AZ_ZERO AZ_SH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 6.6 uA at 0.8 V, vt 0.74 V at L 0.15 (gmid_nfet_typical.csv)
 
 * ---------------------------------------------------------------- amplifier
 Xamp         VDD VSS REF SUM VSH BOTA ota

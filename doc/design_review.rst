@@ -46,14 +46,18 @@ run that covers it.
      - The S/H auto-zero switch and the floating Cs plate leave about
        0.8 LSB of pedestal.
      - misses conversion rows
-     - Cs is moved to VCLAMP at hold, the OTA's positive input carries a
-       replica summing node, Cs and Cf are doubled and Cclamp is 500 fF.
-     - convert bench, ``vsh_zero_mv``
+     - Cs is moved to VCLAMP after sampling, the OTA's positive input
+       carries a replica summing node, and Cs and Cf are doubled. Cclamp
+       ended at 200 fF, because a larger one slows the pixel's settling
+       after reset.
+     - convert bench, ``vsh_zero_mv``; front_gain bench
+       (``zero_charge_offset`` row)
    * - 4
      - The Miller capacitance of M1 takes the LSB to about 18 mV, under the
        specification's 20 mV.
      - misses a requirement
-     - M1 is narrow (0.42 um), A is about 15 and Cclamp is 500 fF.
+     - M1 is narrow (0.42 um). The pixel's gain ended near 24 with a
+       200 fF clamp capacitor, which gives 24.6 mV per 100 e- at typical.
      - convert bench, ``lsb_mv``
    * - 5
      - Cinj is 2.65 fF at typical, 3.46 fF at slow_cold and 1.98 fF at
@@ -61,7 +65,7 @@ run that covers it.
        25% low.
      - misses gain_after_trim
      - The tester scales its steps by the measured injection capacitance.
-     - convert bench, ``cinj_ff``; trimmed bench
+     - trimmed bench, ``cinj_ff``
    * - 6
      - 4% trim steps about code 8 span 0.731 to 1.316, not the intended range.
      - degrades margin
@@ -98,15 +102,19 @@ run that covers it.
        gain.
      - misses gain_after_trim
      - The injected charge is Cinj times the VINJ step. Cinj is measured
-       from the current of a VINJ step taken while RST holds DIODE.
-     - convert bench, ``cinj_ff``; trimmed bench
+       from the current of a VINJ step taken while RST holds DIODE. The
+       cinj bench shows both: the integral with RST on is within 0.1% of
+       the capacitor's charge, and the integral while the pixel integrates
+       is 16% low.
+     - cinj bench (``injection_measured`` row); trimmed bench, ``cinj_ff``
    * - 12
      - At slow_cold no NMOS or PMOS switch conducts at a 1.0 V clamp level
        (400 MOhm and 170 kOhm per um in the switch table), so auto-zero
        can't settle.
      - blocks the design
-     - The comparator's clamp levels and switches are chosen from the
-       slow_cold switch table (see the comparator section of the datasheet).
+     - PMOS clamps at VCMP = 1.2 V and VCML = 1.3 V with NMOS input
+       stages. At slow_cold they give 33 and 21.6 kOhm, and the clamp error
+       before release is 0.002 mV after a 0.45 V step of VSH.
      - offset bench at slow_cold
    * - 13
      - A 6 mV overdrive after an opposite decision of several LSB needs the
@@ -121,5 +129,6 @@ run that covers it.
        OTA has its lightest load and highest crossover there.
      - misses sh_phase_margin
      - sh_loop measures the auto-zero, transfer and hold phases and reports
-       the smallest margin.
+       the smallest margin. Hold has the smallest margin, as the case
+       predicts, but with the OTA as designed it is still above 55 degrees.
      - sh_loop bench

@@ -318,3 +318,38 @@ output, which the correlated double sampling over 1.3 us does not remove
 above about 100 kHz.
 
 Fix: none yet. The stretch row is printed as missed.
+
+5.7 Image lag from the S/H auto-zero
+------------------------------------
+
+The trim search never found a split: 1526 e- read in the row after 1474 e-
+gave a VSH only 1.2 mV above 1474 e- read after an empty row, where 12.7 mV
+was due. A fit of VSH to the present and the previous charge gave a lag of
+-3% of the previous charge in the whole column at typical.
+
+Cause: HOLD falls on the clock edge on which AZ_SH rises. The zero switch
+shorts the held VSH (up to 0.63 V) onto SUM, and Cs carries that jump onto
+the plate while the hold switch still conducts for about half a nanosecond.
+The charge that leaves the plate for VCLAMP is missing when SUM settles, so
+the new sample comes out low in proportion to the previous VSH. DIODE at the
+end of RST and OUT at the clamp's release carried no memory.
+
+Fix: the two zero switches are driven from AZ_ZERO, which follows AZ_SH
+through 100 kOhm and 40 fF, so they close 3 to 4 ns after the hold switch
+has opened. A diode-connected nfet discharges AZ_ZERO within about 1 ns of
+AZ_SH falling, so auto-zero still ends before the plate moves. The lag bench
+gives -0.26%, -0.20% and -0.09% at typical, slow_cold and fast_hot. About
+-0.25% is left at typical, from the kick that still reaches COL while the
+plate is connected.
+
+5.8 Time step near the auto-zero edge
+-------------------------------------
+
+With ngspice's default step the lag bench read -9.4% before the fix, against
+-4.4% with a 0.2 ns maximum step, and the zero level moved by up to 5 mV.
+
+Cause: the auto-zero switches open within a nanosecond of the plate switch
+moving, and a coarse step misplaces the edges against each other.
+
+Fix: the lag bench runs with a 0.2 ns maximum step. The column benches use
+2 ns, which after the fix gives a lag of -0.06% in the whole column.
