@@ -353,3 +353,21 @@ moving, and a coarse step misplaces the edges against each other.
 
 Fix: the lag bench runs with a 0.2 ns maximum step. The column benches use
 2 ns, which after the fix gives a lag of -0.06% in the whole column.
+
+2.6 Tap tree at the top taps after VFS was raised
+-------------------------------------------------
+
+With VFS at 1.49 V the dac_settle bench took 25.6 ns at slow_cold against
+the 22 ns budget. The slowest step was code 14 to 15 at trim 15.
+
+Cause: tap 15 sits at 0.748 V there, where the slow_cold switch table gives
+an nfet about 64 kOhm per um instead of 27 kOhm at 0.708 V, so the four 2 um
+switches in series put about 128 kOhm ahead of the 60 fF load. Widening the
+whole tree to 4 um helped trim 15 (20.3 ns) but slowed trim 0 (25.3 ns),
+because each code step recharges the tree's nodes from the ladder.
+
+Fix: each tree switch is sized for the highest tap that it passes at
+slow_cold and trim 15: 5 um on the path to tap 15, 2 to 3 um for taps 12 to
+14, 1.5 um for taps 8 to 11 and 1 um for the lower half (56 um in all, 60 um
+before). Settling is 17.0, 15.1 and 14.2 ns at slow_cold, typical and
+fast_hot, and the ladder's DNL, span ratios and LSB at trim 8 are unchanged.

@@ -28,6 +28,15 @@ def figures(bench, corner):
     return parse_figures((RUN / bench / corner / "run.log").read_text())
 
 
+def save(figure, axes, xlabel, ylabel, title, name):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name)
+
+
 def transfer():
     codes = require(figures("convert", "typical"), *(f"code_{code}" for code in range(16)))
     charges = [100 * code + 50 for code in range(16)]
@@ -35,12 +44,7 @@ def transfer():
     axes.step([100 * code for code in range(17)], list(range(16)) + [15], where="post", color="0.7",
               label="ideal")
     axes.plot(charges, codes, "o", color="C0", label="column, trim 8")
-    axes.set_xlabel("injected charge (e-)")
-    axes.set_ylabel("DOUT")
-    axes.set_title("Conversion at typical, schematic", fontsize=9)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/transfer.png")
+    save(figure, axes, "injected charge (e-)", "DOUT", "Conversion at typical, schematic", "transfer.png")
 
 
 def trim():
@@ -48,12 +52,7 @@ def trim():
     for corner in CORNERS:
         lsb = require(figures("ladder", corner), *(f"lsb_mv_trim{code}" for code in range(16)))
         axes.plot(range(16), lsb, "o-", markersize=3, label=corner)
-    axes.set_xlabel("TRIM code")
-    axes.set_ylabel("DAC LSB (mV)")
-    axes.set_title("DAC step against trim, schematic", fontsize=9)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/trim.png")
+    save(figure, axes, "TRIM code", "DAC LSB (mV)", "DAC step against trim, schematic", "trim.png")
 
 
 if __name__ == "__main__":

@@ -82,3 +82,18 @@ def test_convert_deck_refuses_a_changed_bench(tmp_path):
     (tmp_path / "benches/convert.sp").write_text("title\n.param trim=8\n")
     with pytest.raises(simulate.SimulationError):
         simulate.convert_deck(tmp_path, "h", "n", 3, 2e-15)
+
+
+# ----------------------------------------------------------------- includes
+def test_expand_inlines_includes_and_fills_root(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/inner.sp").write_text('.model sar_logic d_cosim simulation="$ROOT/build/sar_cosim.so"\n')
+    text = simulate.expand('title\n.include "$ROOT/benches/inner.sp"\n.end\n', tmp_path)
+    assert f'simulation="{tmp_path}/build/sar_cosim.so"' in text
+    assert ".include" not in text
+    assert "$ROOT" not in text
+
+
+def test_expand_fails_on_a_missing_include(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        simulate.expand('.include "$ROOT/benches/none.sp"\n', tmp_path)
