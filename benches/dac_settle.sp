@@ -11,7 +11,7 @@ Vdd       vdd       0         {vdd}
 Vz        vz_source 0         0.25
 Rz        vz_source vz        1k
 Cz        vz        0         10p
-Vfs       vfs_source 0        1.49
+Vfs       vfs_source 0        1.395
 Rfs       vfs_source vfs      1k
 Cfs       vfs       0         10p
 

@@ -27,17 +27,17 @@ Vdac_src vdac_src 0 0.25
 Rdac     vdac_src VDAC 60k
 Cw_dac   VDAC 0 10f
 
-* ---------------------------------------------------------------- row timing, 1.6 us a row
-Vsel     l_sel   0 pulse(0 {vdd} 0    1n 1n 550n 1.6u)
-Vrst     l_rst   0 pulse(0 {vdd} 200n 1n 1n 50n  1.6u)
-Vclamp   l_clamp 0 pulse(0 {vdd} 200n 1n 1n 300n 1.6u)
-Vaz_sh   l_az_sh 0 pulse(0 {vdd} 0    1n 1n 200n 1.6u)
-Vxfer    l_xfer  0 pulse(0 {vdd} 200n 1n 1n 200n 1.6u)
-Vhold    l_hold  0 pulse(0 {vdd} 400n 1n 1n 600n 1.6u)
-Vaz      l_az    0 pulse(0 {vdd} 0    1n 1n 450n 1.6u)
-Vrel0    l_rel0  0 pulse(0 {vdd} 400n 1n 1n 500n 1.6u)
-Vrel1    l_rel1  0 pulse(0 {vdd} 450n 1n 1n 450n 1.6u)
-Vrel2    l_rel2  0 pulse(0 {vdd} 500n 1n 1n 400n 1.6u)
+* ---------------------------------------------------------------- row timing of the SAR logic, 1.6 us a row
+Vsel     l_sel   0 pulse(0 {vdd} 0    1n 1n 599n  1.6u)
+Vrst     l_rst   0 pulse(0 {vdd} 200n 1n 1n 99n   1.6u)
+Vclamp   l_clamp 0 pulse(0 {vdd} 200n 1n 1n 299n  1.6u)
+Vaz_sh   l_az_sh 0 pulse(0 {vdd} 0    1n 1n 199n  1.6u)
+Vxfer    l_xfer  0 pulse(0 {vdd} 200n 1n 1n 199n  1.6u)
+Vhold    l_hold  0 pulse(0 {vdd} 400n 1n 1n 1199n 1.6u)
+Vaz      l_az    0 pulse({vdd} 0 550n 1n 1n 499n  1.6u)
+Vrel0    l_rel0  0 pulse(0 {vdd} 400n 1n 1n 599n  1.6u)
+Vrel1    l_rel1  0 pulse(0 {vdd} 450n 1n 1n 599n  1.6u)
+Vrel2    l_rel2  0 pulse(0 {vdd} 500n 1n 1n 499n  1.6u)
 Vlatch   l_latch 0 0
 Xd_sel   l_sel   VSS VSS VDD VDD SEL   sky130_fd_sc_hd__buf_2
 Xd_rst   l_rst   VSS VSS VDD VDD RST   sky130_fd_sc_hd__buf_2

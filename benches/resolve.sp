@@ -20,7 +20,7 @@ Ccml      vcml     0   10p
 Vz        vz_ref   0   0.25
 Rz        vz_ref   vz  1k
 Cz        vz       0   10p
-Vfs       vfs_ref  0   1.49
+Vfs       vfs_ref  0   1.395
 Rfs       vfs_ref  vfs 1k
 Cfs       vfs      0   10p
 

@@ -6,7 +6,7 @@
 
 * ---------------------------------------------------------------- unit ladder
 * A 2.5 kOhm unit keeps the tap resistance at 17 to 29 kOhm, so the tap tree
-* settles into 60 fF within 22 ns at slow_cold. This costs 8 to 13 uA from VFS.
+* settles into 60 fF within 22 ns at slow_cold. This costs 7 to 12 uA from VFS.
 Xunit1      VZ           tap1         VSS sky130_fd_pr__res_high_po w=0.69 l=4.20  $ 2.50 kOhm unit
 Xunit2      tap1         tap2         VSS sky130_fd_pr__res_high_po w=0.69 l=4.20  $ 2.50 kOhm unit
 Xunit3      tap2         tap3         VSS sky130_fd_pr__res_high_po w=0.69 l=4.20  $ 2.50 kOhm unit
@@ -90,42 +90,42 @@ Xcode3_0    half0        CODE3_B  VDAC        VSS  sky130_fd_pr__nfet_01v8 w=1 l
 Xcode3_1    half1        CODE3    VDAC        VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ 12.8 kOhm at 0.75 V (switch_slow_cold.csv)
 
 * ---------------------------------------------------------------- trim selection tree, TRIM3 at VFS
-* PMOS switches sit near VFS (1.44 to 1.49 V), where a 6 um pfet is 1.1 kOhm at
-* slow_cold (switch_slow_cold.csv). The four in series add 4 kOhm to a 120 kOhm
-* string.
+* PMOS switches sit near VFS (1.34 to 1.395 V), where a 6 um pfet is 1.2 to
+* 1.4 kOhm at slow_cold (switch_slow_cold.csv). The four in series add about
+* 5 kOhm to a 120 kOhm string.
 * The n-well is tied to VFS, the highest node of the tree.
-Xtrim0_0    trim_tap0    TRIM0    trim_pair0  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim0_1    trim_tap1    TRIM0_B  trim_pair0  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim0_2    trim_tap2    TRIM0    trim_pair1  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim0_3    trim_tap3    TRIM0_B  trim_pair1  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim0_4    trim_tap4    TRIM0    trim_pair2  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim0_5    trim_tap5    TRIM0_B  trim_pair2  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim0_6    trim_tap6    TRIM0    trim_pair3  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim0_7    trim_tap7    TRIM0_B  trim_pair3  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim0_8    trim_tap8    TRIM0    trim_pair4  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim0_9    trim_tap9    TRIM0_B  trim_pair4  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim0_10   trim_tap10   TRIM0    trim_pair5  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim0_11   trim_tap11   TRIM0_B  trim_pair5  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim0_12   trim_tap12   TRIM0    trim_pair6  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim0_13   trim_tap13   TRIM0_B  trim_pair6  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim0_14   trim_tap14   TRIM0    trim_pair7  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim0_15   trim_tap15   TRIM0_B  trim_pair7  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
+Xtrim0_0    trim_tap0    TRIM0    trim_pair0  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim0_1    trim_tap1    TRIM0_B  trim_pair0  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim0_2    trim_tap2    TRIM0    trim_pair1  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim0_3    trim_tap3    TRIM0_B  trim_pair1  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim0_4    trim_tap4    TRIM0    trim_pair2  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim0_5    trim_tap5    TRIM0_B  trim_pair2  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim0_6    trim_tap6    TRIM0    trim_pair3  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim0_7    trim_tap7    TRIM0_B  trim_pair3  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim0_8    trim_tap8    TRIM0    trim_pair4  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim0_9    trim_tap9    TRIM0_B  trim_pair4  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim0_10   trim_tap10   TRIM0    trim_pair5  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim0_11   trim_tap11   TRIM0_B  trim_pair5  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim0_12   trim_tap12   TRIM0    trim_pair6  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim0_13   trim_tap13   TRIM0_B  trim_pair6  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim0_14   trim_tap14   TRIM0    trim_pair7  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim0_15   trim_tap15   TRIM0_B  trim_pair7  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
 
-Xtrim1_0    trim_pair0   TRIM1    trim_quad0  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim1_1    trim_pair1   TRIM1_B  trim_quad0  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim1_2    trim_pair2   TRIM1    trim_quad1  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim1_3    trim_pair3   TRIM1_B  trim_quad1  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim1_4    trim_pair4   TRIM1    trim_quad2  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim1_5    trim_pair5   TRIM1_B  trim_quad2  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim1_6    trim_pair6   TRIM1    trim_quad3  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim1_7    trim_pair7   TRIM1_B  trim_quad3  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
+Xtrim1_0    trim_pair0   TRIM1    trim_quad0  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim1_1    trim_pair1   TRIM1_B  trim_quad0  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim1_2    trim_pair2   TRIM1    trim_quad1  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim1_3    trim_pair3   TRIM1_B  trim_quad1  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim1_4    trim_pair4   TRIM1    trim_quad2  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim1_5    trim_pair5   TRIM1_B  trim_quad2  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim1_6    trim_pair6   TRIM1    trim_quad3  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim1_7    trim_pair7   TRIM1_B  trim_quad3  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
 
-Xtrim2_0    trim_quad0   TRIM2    trim_half0  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim2_1    trim_quad1   TRIM2_B  trim_half0  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim2_2    trim_quad2   TRIM2    trim_half1  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim2_3    trim_quad3   TRIM2_B  trim_half1  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
+Xtrim2_0    trim_quad0   TRIM2    trim_half0  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim2_1    trim_quad1   TRIM2_B  trim_half0  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim2_2    trim_quad2   TRIM2    trim_half1  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim2_3    trim_quad3   TRIM2_B  trim_half1  VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
 
-Xtrim3_0    trim_half0   TRIM3    VFS         VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
-Xtrim3_1    trim_half1   TRIM3_B  VFS         VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.1 kOhm at 1.44 V (switch_slow_cold.csv)
+Xtrim3_0    trim_half0   TRIM3    VFS         VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
+Xtrim3_1    trim_half1   TRIM3_B  VFS         VFS  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.4 kOhm at 1.34 V (switch_slow_cold.csv)
 
 .ends dac

@@ -371,3 +371,64 @@ slow_cold and trim 15: 5 um on the path to tap 15, 2 to 3 um for taps 12 to
 14, 1.5 um for taps 8 to 11 and 1 um for the lower half (56 um in all, 60 um
 before). Settling is 17.0, 15.1 and 14.2 ns at slow_cold, typical and
 fast_hot, and the ladder's DNL, span ratios and LSB at trim 8 are unchanged.
+
+5.9 Zero-charge offset at slow_cold
+-----------------------------------
+
+VSH at zero charge was +11.2 mV at slow_cold (0.42 LSB) against 0.15 LSB in
+the error budget. The tester then took the offset up as gain, and the gain
+after trim at slow_cold was 105.3 e-/LSB.
+
+Cause: the reset transmission gate was balanced on DIODE at typical only. At
+slow_cold the reset level is 0.87 V, where the NMOS half with its gate at
+1.62 V does not conduct and gives only its overlap kick, while the LVT
+PMOS's channel charge halves. The net step on DIODE after RST opens was
+-1.35 mV at typical and -3.10 mV at slow_cold, which the pixel turns into
+29 and 77 mV of output drift, and the clamp's release catches part of it.
+A width change moves both corners together.
+
+Fix: the NMOS half is removed. An LVT PMOS dummy of half the switch's
+channel (W 0.42 um, L 0.35 um, on DIODE, gate on RST) takes back the
+switch's charge at every corner, and an NMOS dummy equal to the clamp switch,
+driven by a local inverter, takes back the clamp's charge on CLN. VSH at zero
+charge is +0.4, 0.0 and -5.0 mV at typical, slow_cold and fast_hot
+(front_gain bench, with the logic's own row timing).
+
+5.10 Gain lost to the reset dummy
+---------------------------------
+
+The dummy's channel adds about 1.2 fF to DIODE, and the LSB at the
+comparator fell by 7.8% (convert bench: 23.39 mV at typical, 25.37 mV
+before). The convert bench then read 13 codes low at trim 8.
+
+Cause: the DAC's reference had been matched to the earlier front-end gain.
+
+Fix: the S/H keeps its gain of 2, and VFS is 1.395 V, which gives a DAC LSB
+of 23.39 mV at trim 8 at typical. Cutting Cf to 46.5 fF would have restored
+the LSB but made the S/H gain 2.15.
+
+5.11 Leakage on DIODE at fast_hot
+---------------------------------
+
+VSH at zero charge is -5.0 mV at fast_hot, outside the budget of 3.5 mV.
+
+Cause: the p+ junctions of the reset switch and its dummy leak into DIODE at
+85 C and raise it by about 0.3 mV per microsecond, which the pixel reads as
+a negative charge. The bench's diode has no leakage of its own to compare.
+
+Fix: none yet. The zero_charge_offset row is on the pending list.
+
+5.12 Lag figure at slow_cold
+----------------------------
+
+The lag bench gives -0.33% at slow_cold after the offset fix (sign-off run),
+against +-0.3% in the project's own row (-0.20% before).
+
+Cause: the bench fits VSH linearly in the charge and the previous charge, so
+the curvature of the conversion enters the figure. The old pixel was
+compressive at slow_cold and the new one expands, because the dummy's channel
+thins as DIODE falls. In scratch runs fitted with a square term as well, the
+old design gave -0.30% and the new reset -0.29%. The memory itself is the
+auto-zero kick of 5.7, which is unchanged.
+
+Fix: none yet. The image_lag row is on the pending list.

@@ -23,7 +23,30 @@ capacitors (output offset storage). The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-RESULTS_TABLE
+The table gives the specification's rows on the schematic netlists, each at
+its worst corner, from one run of `signoff run signoff/dulsar.toml` (no layout
+is drawn yet, and no figure comes from a model). The datasheet gives every
+corner.
+
+| Row | Limit | Result | Corner |
+|---|---|---|---|
+| Sixteen code-centre charges, trim 8 (convert) | 0 wrong | 0 wrong | typical |
+| Sixteen code-centre charges after the tester's trim (trimmed) | 0 wrong | 0 wrong | all three |
+| DNL from the tap voltages (ladder) | 0.5 LSB | 7e-6 LSB | fast_hot |
+| Gain after trim, referred to the injected charge (trimmed) | 95 to 105 e-/LSB | 97.6 to 100.2 e-/LSB | fast_hot, typical |
+| Residual comparator offset, 40 samples (offset) | 2 mV sigma | 0.25 mV | fast_hot |
+| Decision on 6 mV after an opposite decision (resolve) | 50 ns | 0.46 ns | slow_cold |
+| S/H OTA phase margin, comparator as load (sh_loop) | 55 deg | 67.0 deg | fast_hot |
+| Column power at 10 MHz (convert) | 200 uW | 94.4 uW | typical |
+| Pixel reset loop phase margin (pixel_loop) | 55 deg | 88.2 deg | fast_hot |
+| LSB at the comparator (convert) | at least 20 mV | 23.4 mV | typical |
+| Gain before trim, trim 8 (trimmed) | printed | 93.5 to 104.5 e-/LSB | slow_cold, fast_hot |
+| ENC estimated from .noise (noise, stretch) | 30 e- | 46.2 e-, missed | typical |
+
+The model of gain error and yield, the SAR logic's own bench, reset test and
+flow, the comparator's layout and the planted faults are not built yet. They
+and two of the project's own rows (zero-charge offset at fast_hot, image lag
+at slow_cold) stand in `signoff/pending`, which CI prints.
 
 ## Tools
 
