@@ -107,7 +107,7 @@ Cause: the trim string dominates the tap resistance once VFS is 1.4 V, and
 the 1 kOhm reference pin adds a 10 ns tail.
 
 Fix: a 2.5 kOhm unit. The ladder draws 7.1 to 11.9 uA from VFS (10 to 17 uW),
-against 2 uW in the plan's budget.
+against 2 uW in the power budget.
 
 2.3 Sheet resistance of res_high_po
 -----------------------------------
@@ -271,7 +271,7 @@ typical, slow_cold and fast_hot.
 5.3 Drift of the pixel output after reset
 -----------------------------------------
 
-The zero-charge reading was about 2 LSB with the plan's 500 fF clamp
+The zero-charge reading was about 2 LSB with a 500 fF clamp
 capacitor.
 
 Cause: after RST opens, the switch's charge injection on DIODE is amplified
