@@ -9,9 +9,9 @@ dulsar convert: sixteen code-centre charges through the whole column
 * ----------------------------------------------------------------- injection
 * Row r starts at 150 ns + r * 1.6 us. Rows 0 and 1 bring the pixel from its
 * power-up state to its reset level, row 2 converts zero charge and row k + 3
-* converts (k + 0.5) * 100 e-. Each step is taken
-* back while RST is high. The charge is Cinj times the step, with the kit's
-* typical 1 x 1 um MIM capacitance (the trimmed bench measures Cinj).
+* converts (k + 0.5) * 100 e-. Each step is taken back while RST is high. The
+* charge is Cinj times the step, with the kit's typical 1 x 1 um MIM
+* capacitance (the trimmed bench measures Cinj).
 .param qe=1.602177e-19 cinj=2.645f vinj0=1.0
 Vinj_src vinj_src 0 pwl(
 + 0 {vinj0}

@@ -432,3 +432,24 @@ old design gave -0.30% and the new reset -0.29%. The memory itself is the
 auto-zero kick of 5.7, which is unchanged.
 
 Fix: none yet. The image_lag row is on the pending list.
+
+4.7 Latch-input clamp level in the column fixture
+-------------------------------------------------
+
+The column fixture drove VCML at 1.2 V while the comparator was designed and
+checked with its latch-input clamps at 1.3 V.
+
+Cause: the fixture was written before the comparator's levels were chosen.
+
+Fix: the fixture drives VCML at 1.3 V, as the comparator's own benches do.
+
+4.8 Row timing of the front_gain bench
+--------------------------------------
+
+The front_gain bench raised RST for 50 ns, where the SAR logic raises it for
+100 ns, and its other phases also differed from the logic's. With the
+logic's timing the zero-charge reading moved by up to 5 mV.
+
+Cause: the bench was written from an early draft of the row timing.
+
+Fix: the bench uses the logic's row timing, as the lag bench does.

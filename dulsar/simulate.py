@@ -3,14 +3,11 @@
 # ============================================================================
 """Drives ngspice decks of the whole column for the trim search."""
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
 
 from dulsar import tester
-
-ELECTRON = tester.ELEMENTARY_CHARGE_C
 
 # ----------------------------------------------------------------- row timing
 # Rows follow benches/fixture.sp: the first row starts at 150 ns, a row is
@@ -157,16 +154,14 @@ def expand(text, root):
 
 def run_deck(text, folder, name, root=None, timeout=1800):
     folder = Path(folder)
-    root = Path(root or Path(__file__).resolve().parent.parent)
-    text = expand(text, root)
-    environment = dict(os.environ, ROOT=str(root))
+    text = expand(text, Path(root or Path(__file__).resolve().parent.parent))
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout, env=environment)
+                                text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name} timed out after {timeout} s") from error
     log.write_text(result.stdout + result.stderr)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from dulsar import simulate
+from dulsar import simulate, tester
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -60,7 +60,7 @@ def test_steps_scale_with_measured_capacitance():
     small, = column.steps([1000])
     column.cinj_f = 4.0e-15
     large, = column.steps([1000])
-    assert small == pytest.approx(1000 * simulate.ELECTRON / 2.0e-15)
+    assert small == pytest.approx(1000 * tester.ELEMENTARY_CHARGE_C / 2.0e-15)
     assert small == pytest.approx(2 * large)
 
 
