@@ -6,6 +6,8 @@
 .option num_threads=1
 .option reltol=1e-4
 .param overdrive = 0.006
+.param delay = 50n
+.param level = 0.45
 
 * ---------------------------------------------------------------- supplies and references
 Vdd       vdd      0   {vdd}
@@ -27,13 +29,19 @@ Cfs       vfs      0   10p
 
 * ---------------------------------------------------------------- controls through kit buffers
 * The SAR logic's row timing: the clamps release at 400, 450 and 500 ns and AZ
-* falls at 550 ns, so every release is stored while both input capacitors
-* still sit on INP. The first decision is latched at 650 ns.
+* falls at 550 ns. The opposite 4-LSB decisions are strobed at 650 and 850 ns,
+* 50 ns after their code edges, and the 6 mV decisions at the code edges of
+* 700 and 900 ns plus the delay under test. With a delay of 50 ns this is the
+* product's own strobe.
 Vaz       az_in    0 pulse({vdd} 0 550n 1n 1n 10u  20u)
 Vrel0     rel0_in  0 pulse(0 {vdd} 400n 1n 1n 10u  20u)
 Vrel1     rel1_in  0 pulse(0 {vdd} 450n 1n 1n 10u  20u)
 Vrel2     rel2_in  0 pulse(0 {vdd} 500n 1n 1n 10u  20u)
-Vlatch    latch_in 0 pulse(0 {vdd} 650n 1n 1n 49n  100n)
+Vlatch    latch_in 0 pwl(0 0
++ 650n 0 651n {vdd} 699n {vdd} 700n 0
++ {700e-9 + delay} 0 {701e-9 + delay} {vdd} {749e-9 + delay} {vdd} {750e-9 + delay} 0
++ 850n 0 851n {vdd} 899n {vdd} 900n 0
++ {900e-9 + delay} 0 {901e-9 + delay} {vdd} {949e-9 + delay} {vdd} {950e-9 + delay} 0)
 Xbuf_az    az_in    0 0 vdd vdd az    sky130_fd_sc_hd__buf_2
 Xinv_az    az       0 0 vdd vdd az_b  sky130_fd_sc_hd__inv_2
 Xbuf_rel0  rel0_in  0 0 vdd vdd rel0  sky130_fd_sc_hd__buf_2
@@ -79,9 +87,9 @@ Xdac 0 vz vfs code3 code2 code1 code0 code3_b code2_b code1_b code0_b
 + trim3 trim2 trim1 trim0 trim3_b trim2_b trim1_b trim0_b inn dac
 
 * ---------------------------------------------------------------- held signal
-* Vlevel is set to tap 8 from the operating point. The signal sits 6 mV above
-* it for the first timed bit and 6 mV below it from 800 ns on.
-Vlevel    level    0   0.45
+* The level is set to tap 8 from the operating point. The signal sits 6 mV
+* above it for the first timed bit and 6 mV below it from 800 ns on.
+Vlevel    level    0   {level}
 Vstep     step     0   pwl(0 {overdrive} 800n {overdrive} 801n {-overdrive})
 Bsignal   held     0   V = v(level) + v(step)
 Rsignal   held     inp 2k
@@ -95,33 +103,95 @@ Xload cmp 0 0 vdd vdd cmp_b sky130_fd_sc_hd__inv_2
 set num_threads=1
 op
 let tap = v(inn)
-alter vlevel dc = $&tap
+alterparam level = $&tap
 save v(cmp) v(latch) v(vdd)
-tran 0.1n 1000n
 
-* ---------------------------------------------------------------- decisions
-meas tran supply  find v(vdd) at=990n
-meas tran first   find v(cmp) at=698n
-meas tran second  find v(cmp) at=798n
-meas tran third   find v(cmp) at=898n
-meas tran fourth  find v(cmp) at=998n
-let half   = supply / 2
-let top    = 0.9 * supply
-let bottom = 0.1 * supply
+* ---------------------------------------------------------------- search state
+* Each transient starts a new plot, so the search keeps its state in
+* variables rather than vectors.
+set delay_ns = 50
+set lowest_right = 1000
+set highest_wrong = 0
+set tries = 0
+set product_right = 0
+set product_cmp_ns = 0
+set lowest_cmp_ns = 0
+
+* ---------------------------------------------------------------- one strobe delay
+* Both 6 mV decisions are read 45 ns after their strobes. The 4-LSB
+* decisions before them must go the other way, or the run is void. The first
+* run is the product's strobe, then a bisection closes to 1 ns.
+while $tries < 8
+  let delay_s = $delay_ns * 1e-9
+  alterparam delay = $&delay_s
+  reset
+  tran 0.1n 1000n
+  meas tran supply find v(vdd) at=640n
+  meas tran before_first  find v(cmp) at=698n
+  meas tran before_second find v(cmp) at=898n
+  if before_first > 0.1 * supply or before_second < 0.9 * supply
+    echo "error: the opposite 4-LSB decisions were wrong"
+    quit 1
+  end
+  let read_first  = 745e-9 + $delay_ns * 1e-9
+  let read_second = 945e-9 + $delay_ns * 1e-9
+  meas tran first  find v(cmp) at=$&read_first
+  meas tran second find v(cmp) at=$&read_second
+  let right = (first gt 0.9 * supply) * (second lt 0.1 * supply)
+  let cmp_ns = 0
+  if right
+    let half   = supply / 2
+    let top    = 0.9 * supply
+    let bottom = 0.1 * supply
+    let strobe_first  = 699e-9 + $delay_ns * 1e-9
+    let strobe_second = 899e-9 + $delay_ns * 1e-9
+    meas tran rising  trig v(latch) val=$&half td=$&strobe_first  rise=1 targ v(cmp) val=$&top    td=$&strobe_first  rise=1
+    meas tran falling trig v(latch) val=$&half td=$&strobe_second rise=1 targ v(cmp) val=$&bottom td=$&strobe_second fall=1
+    let cmp_ns = rising * 1e9
+    if falling > rising
+      let cmp_ns = falling * 1e9
+    end
+  end
+  echo "delay $delay_ns ns: decisions $&first $&second, right $&right"
+
+  if $tries = 0
+    set product_right = "$&right"
+    set product_cmp_ns = "$&cmp_ns"
+    if right = 0
+      break
+    end
+  end
+  if right
+    if $delay_ns < $lowest_right
+      set lowest_right = $delay_ns
+      set lowest_cmp_ns = "$&cmp_ns"
+    end
+  else
+    if $delay_ns > $highest_wrong
+      set highest_wrong = $delay_ns
+    end
+  end
+  if $lowest_right - $highest_wrong <= 1
+    break
+  end
+  let next_delay = floor(($lowest_right + $highest_wrong) / 2)
+  set delay_ns = "$&next_delay"
+  let next_tries = $tries + 1
+  set tries = "$&next_tries"
+end
 
 * ---------------------------------------------------------------- decision time
-* A wrong decision in any cycle leaves the figure unprinted.
-if first < bottom and second > top and third > top and fourth < bottom
-  meas tran rising  trig v(latch) val=$&half td=740n rise=1 targ v(cmp) val=$&top    td=740n rise=1
-  meas tran falling trig v(latch) val=$&half td=940n rise=1 targ v(cmp) val=$&bottom td=940n fall=1
-  let worst = rising
-  if falling > rising
-    let worst = falling
+* A wrong decision at the product's strobe, or a search that did not close
+* to 1 ns, leaves the figure unprinted.
+echo "product_strobe_right = $product_right"
+if $product_right
+  echo "product_strobe_to_cmp_ns = $product_cmp_ns"
+  if $lowest_right - $highest_wrong <= 1
+    let t_resolve_ns = $lowest_right + $lowest_cmp_ns
+    echo "earliest_strobe_ns = $lowest_right"
+    echo "strobe_to_cmp_ns = $lowest_cmp_ns"
+    echo "t_resolve_ns = $&t_resolve_ns"
   end
-  let t_resolve_ns = worst * 1e9
-  echo "t_resolve_ns = $&t_resolve_ns"
-else
-  echo "wrong decision: $&first $&second $&third $&fourth"
 end
 .endc
 .end

@@ -36,6 +36,14 @@ Xload1_n    VDD out1_n VSS sky130_fd_pr__res_high_po w=0.35 l=120 $ matched to l
 Cw_out1_p   out1_p VSS 3f $ estimated wire load, bottom plate of C1
 Cw_out1_n   out1_n VSS 3f $ estimated wire load, bottom plate of C1
 
+* ---------------------------------------------------------------- stage 1 swing limit
+* A saturated stage moves each output by its whole 0.72 V drop, which the
+* coupling capacitor carries above VDD on top of the clamp level. The diodes
+* hold the outputs within 0.25 to 0.45 V of their rest, and are still off at
+* a 4.5-sigma stored offset (0.25 V across them).
+Xlimit1_p   out1_p  out1_p  out1_n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair unit
+Xlimit1_n   out1_n  out1_n  out1_p VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * ---------------------------------------------------------------- stage 1 offset storage
 Xstore1_p gate2_p out1_p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
 Xstore1_n gate2_n out1_n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF
@@ -57,6 +65,14 @@ Xload2_p    VDD out2_p VSS sky130_fd_pr__res_high_po w=0.35 l=120 $ 120 kOhm, 0.
 Xload2_n    VDD out2_n VSS sky130_fd_pr__res_high_po w=0.35 l=120 $ matched to load2_p
 Cw_out2_p   out2_p VSS 3f $ estimated wire load, bottom plate of C2
 Cw_out2_n   out2_n VSS 3f $ estimated wire load, bottom plate of C2
+
+* ---------------------------------------------------------------- stage 2 swing limit and kickback
+* The latch's reset edge kicks its input gate, and through C2 the light
+* output node, by 0.4 V. The 50 fF capacitors take that charge.
+Xlimit2_p   out2_p  out2_p  out2_n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as stage 1
+Xlimit2_n   out2_n  out2_n  out2_p VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xkickback_p out2_p  VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, input capacitor unit
+Xkickback_n out2_n  VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
 
 * ---------------------------------------------------------------- stage 2 offset storage
 Xstore2_p latch_p out2_p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF

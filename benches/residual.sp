@@ -1,0 +1,126 @@
+dulsar residual: comparator offset split into its sources
+* ============================================================================
+* residual.sp    residual offset split into injection, storage, latch
+* ============================================================================
+.include "$ROOT/blocks/comparator.sp"
+.option num_threads=1
+.option reltol=1e-4
+
+.param vinp  = 0.45
+.param range = 0.032
+.param cycle = 100n
+
+* ---------------------------------------------------------------- supplies and references
+Vdd       vdd      0   {vdd}
+Ibias     vdd      bcmp 2u
+Rbias     vdd      bcmp 10Meg
+Xdiode    bcmp     bcmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vcmp      vcmp_ref 0   1.2
+Rcmp      vcmp_ref vcmp 1k
+Ccmp      vcmp     0   10p
+Vcml      vcml_ref 0   1.3
+Rcml      vcml_ref vcml 1k
+Ccml      vcml     0   10p
+
+* ---------------------------------------------------------------- controls through kit buffers
+Vaz       az_in    0 pulse({vdd} 0 550n 1n 1n 10u  20u)
+Vrel0     rel0_in  0 pulse(0 {vdd} 400n 1n 1n 10u  20u)
+Vrel1     rel1_in  0 pulse(0 {vdd} 450n 1n 1n 10u  20u)
+Vrel2     rel2_in  0 pulse(0 {vdd} 500n 1n 1n 10u  20u)
+Vlatch    latch_in 0 pulse(0 {vdd} 650n 1n 1n 49n  {cycle})
+Xbuf_az    az_in    0 0 vdd vdd az    sky130_fd_sc_hd__buf_2
+Xinv_az    az       0 0 vdd vdd az_b  sky130_fd_sc_hd__inv_2
+Xbuf_rel0  rel0_in  0 0 vdd vdd rel0  sky130_fd_sc_hd__buf_2
+Xbuf_rel1  rel1_in  0 0 vdd vdd rel1  sky130_fd_sc_hd__buf_2
+Xbuf_rel2  rel2_in  0 0 vdd vdd rel2  sky130_fd_sc_hd__buf_2
+Xbuf_latch latch_in 0 0 vdd vdd latch sky130_fd_sc_hd__buf_2
+
+* ---------------------------------------------------------------- held signal
+Vsignal   held     0   {vinp}
+Rsignal   held     inp 2k
+Csignal   inp      0   100f
+
+* ---------------------------------------------------------------- binary search of the trip point
+* The same search as the offset bench: one step per cycle just before the
+* DAC edge, halving every cycle, fifteen decisions.
+Vstart    start    0   {vinp}
+Rstart    search   start 1e12
+Csearch   search   0   1p
+Vwindow   window   0 pulse(0 1 699n 0.5n 0.5n 1n {cycle})
+Bstep     0 search I = 1p / 1.5n * {range} * pow(0.5, floor((time - 650n) / {cycle}) + 1) * v(window) * (v(cmp_b) < v(vdd) / 2 ? 1 : -1)
+Edac      dac      0   search 0 1
+Xtap      dac      inn 0 sky130_fd_pr__res_high_po w=0.35 l=59 $ 60 kOhm tap tree
+Ctap      inn      0   20f
+
+* ---------------------------------------------------------------- comparator and its load
+Xdut vdd 0 inp inn vcmp vcml cmp az rel0 rel1 rel2 latch bcmp az_b comparator
+Xload cmp 0 0 vdd vdd cmp_b sky130_fd_sc_hd__inv_2
+
+.control
+set num_threads=1
+save v(search) v(cmp) v(held) v(vdd) v(inp) v(inn)
++ v(xdut.xcore.latch_p) v(xdut.xcore.latch_n) v(xdut.xcore.out1_p) v(xdut.xcore.out1_n)
++ v(xdut.xcore.gate1_p) v(xdut.xcore.gate1_n)
+tran 0.2n 2150n
+
+meas tran trip   find v(search) at=2150n
+meas tran signal find v(held)   at=2150n
+meas tran supply find v(vdd)    at=2150n
+meas tran high   max  v(cmp) from=660n to=2150n
+meas tran low    min  v(cmp) from=660n to=2150n
+if high < 0.9 * supply or low > 0.1 * supply
+  echo "error: no decision change within the search range"
+  quit 1
+end
+let total = trip - signal
+
+* ---------------------------------------------------------------- latch inputs before and after their release
+* REL2 rises at 500 ns and AZ falls at 550 ns. The step across REL2 is the
+* injection of the latch-input clamps, the only one that no later stage
+* stores. Anything that moves the latch inputs from there to the first
+* strobe (AZ switches, droop) is incomplete storage.
+let difference = v(xdut.xcore.latch_p) - v(xdut.xcore.latch_n)
+meas tran clamped  find difference at=498n
+meas tran released find difference at=530n
+meas tran zero     find difference at=645n
+
+* ---------------------------------------------------------------- gain and latch offset
+* The last eight strobes see inputs within 0.25 mV of the trip point. A line
+* through their latch-input differences gives the gain, and its value at the
+* trip point is the latch's own offset with its sign reversed.
+let input = v(inp) - v(inn)
+let count = 8
+let x = vector(count)
+let y = vector(count)
+let k = 0
+while k < count
+  let at = 645n + (k + 7) * 100n
+  meas tran x_at find input at=$&at
+  meas tran y_at find difference at=$&at
+  let x[k] = x_at
+  let y[k] = y_at
+  let k = k + 1
+end
+let x_mean = mean(x)
+let y_mean = mean(y)
+let gain = mean((x - x_mean) * (y - y_mean)) / mean((x - x_mean) * (x - x_mean))
+let at_trip = y_mean + gain * (total - x_mean)
+
+* ---------------------------------------------------------------- input-referred terms
+let residual_mv  = total * 1e3
+let injection_mv = -(released - clamped) / gain * 1e3
+let storage_mv   = -(zero - released + clamped) / gain * 1e3
+let latch_mv     = at_trip / gain * 1e3
+let rest_mv      = residual_mv - injection_mv
+let closure_mv   = residual_mv - injection_mv - storage_mv - latch_mv
+let latch_offset_mv = -at_trip * 1e3
+echo "gain = $&gain"
+echo "residual_mv = $&residual_mv"
+echo "injection_mv = $&injection_mv"
+echo "storage_mv = $&storage_mv"
+echo "latch_mv = $&latch_mv"
+echo "rest_mv = $&rest_mv"
+echo "latch_offset_mv = $&latch_offset_mv"
+echo "closure_mv = $&closure_mv"
+.endc
+.end
