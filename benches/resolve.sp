@@ -41,7 +41,9 @@ Vlatch    latch_in 0 pwl(0 0
 + 650n 0 651n {vdd} 699n {vdd} 700n 0
 + {700e-9 + delay} 0 {701e-9 + delay} {vdd} {749e-9 + delay} {vdd} {750e-9 + delay} 0
 + 850n 0 851n {vdd} 899n {vdd} 900n 0
-+ {900e-9 + delay} 0 {901e-9 + delay} {vdd} {949e-9 + delay} {vdd} {950e-9 + delay} 0)
++ {900e-9 + delay} 0 {901e-9 + delay} {vdd} {949e-9 + delay} {vdd} {950e-9 + delay} 0
++ 1050n 0 1051n {vdd} 1099n {vdd} 1100n 0 1150n 0 1151n {vdd} 1199n {vdd} 1200n 0
++ 1250n 0 1251n {vdd} 1299n {vdd} 1300n 0 1350n 0 1351n {vdd} 1399n {vdd} 1400n 0)
 Xbuf_az    az_in    0 0 vdd vdd az    sky130_fd_sc_hd__buf_2
 Xinv_az    az       0 0 vdd vdd az_b  sky130_fd_sc_hd__inv_2
 Xbuf_rel0  rel0_in  0 0 vdd vdd rel0  sky130_fd_sc_hd__buf_2
@@ -52,10 +54,15 @@ Xbuf_latch latch_in 0 0 vdd vdd latch sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------- DAC codes on the rising edges
 * Codes 8, 12, 8, 4, 8 from 0, 600, 700, 800 and 900 ns. The 4-LSB bits at 650
 * and 850 ns go the other way from the 6 mV bits timed at 750 and 950 ns.
-Vcode3    code3_in  0 pwl(0 {vdd} 600n {vdd} 601n {vdd} 800n {vdd} 801n 0     900n 0     901n {vdd})
-Vcode2    code2_in  0 pwl(0 0     600n 0     601n {vdd} 700n {vdd} 701n 0     800n 0     801n {vdd} 900n {vdd} 901n 0)
-Vcode3b   code3b_in 0 pwl(0 0     600n 0     601n 0     800n 0     801n {vdd} 900n {vdd} 901n 0)
-Vcode2b   code2b_in 0 pwl(0 {vdd} 600n {vdd} 601n 0     700n 0     701n {vdd} 800n {vdd} 801n 0     900n 0     901n {vdd})
+* Codes 12, 8, 4, 8 from 1000 ns put a 4-LSB bit of the same sign before
+* each 6 mV bit, so the input's edge runs against its final sign there.
+* Only the product's strobe runs that far.
+Vcode3    code3_in  0 pwl(0 {vdd} 800n {vdd} 801n 0 900n 0 901n {vdd} 1200n {vdd} 1201n 0 1300n 0 1301n {vdd})
+Vcode2    code2_in  0 pwl(0 0 600n 0 601n {vdd} 700n {vdd} 701n 0 800n 0 801n {vdd} 900n {vdd} 901n 0
++ 1000n 0 1001n {vdd} 1100n {vdd} 1101n 0 1200n 0 1201n {vdd} 1300n {vdd} 1301n 0)
+Vcode3b   code3b_in 0 pwl(0 0 800n 0 801n {vdd} 900n {vdd} 901n 0 1200n 0 1201n {vdd} 1300n {vdd} 1301n 0)
+Vcode2b   code2b_in 0 pwl(0 {vdd} 600n {vdd} 601n 0 700n 0 701n {vdd} 800n {vdd} 801n 0 900n 0 901n {vdd}
++ 1000n {vdd} 1001n 0 1100n 0 1101n {vdd} 1200n {vdd} 1201n 0 1300n 0 1301n {vdd})
 Vcode1    code1_in  0 0
 Vcode0    code0_in  0 0
 Vcode1b   code1b_in 0 {vdd}
@@ -88,9 +95,10 @@ Xdac 0 vz vfs code3 code2 code1 code0 code3_b code2_b code1_b code0_b
 
 * ---------------------------------------------------------------- held signal
 * The level is set to tap 8 from the operating point. The signal sits 6 mV
-* above it for the first timed bit and 6 mV below it from 800 ns on.
+* above it for the first timed bit, 6 mV below it from 800 ns and above it
+* again from 1200 ns.
 Vlevel    level    0   {level}
-Vstep     step     0   pwl(0 {overdrive} 800n {overdrive} 801n {-overdrive})
+Vstep     step     0   pwl(0 {overdrive} 800n {overdrive} 801n {-overdrive} 1200n {-overdrive} 1201n {overdrive})
 Bsignal   held     0   V = v(level) + v(step)
 Rsignal   held     inp 2k
 Csignal   inp      0   100f
@@ -118,26 +126,26 @@ set product_cmp_ns = 0
 set lowest_cmp_ns = 0
 
 * ---------------------------------------------------------------- one strobe delay
-* Both 6 mV decisions are read 45 ns after their strobes. The 4-LSB
-* decisions before them must go the other way, or the run is void. The first
-* run is the product's strobe, then a bisection closes to 1 ns.
+* Both 6 mV decisions are read 45 ns after their strobes, and the 4-LSB
+* decisions before them must go the other way. The first run is the
+* product's strobe, then a bisection closes to 1 ns.
 while $tries < 8
   let delay_s = $delay_ns * 1e-9
   alterparam delay = $&delay_s
   reset
-  tran 0.1n 1000n
+  if $tries = 0
+    tran 0.1n 1400n
+  else
+    tran 0.1n 1000n
+  end
   meas tran supply find v(vdd) at=640n
   meas tran before_first  find v(cmp) at=698n
   meas tran before_second find v(cmp) at=898n
-  if before_first > 0.1 * supply or before_second < 0.9 * supply
-    echo "error: the opposite 4-LSB decisions were wrong"
-    quit 1
-  end
   let read_first  = 745e-9 + $delay_ns * 1e-9
   let read_second = 945e-9 + $delay_ns * 1e-9
   meas tran first  find v(cmp) at=$&read_first
   meas tran second find v(cmp) at=$&read_second
-  let right = (first gt 0.9 * supply) * (second lt 0.1 * supply)
+  let right = (before_first lt 0.1 * supply) * (before_second gt 0.9 * supply) * (first gt 0.9 * supply) * (second lt 0.1 * supply)
   let cmp_ns = 0
   if right
     let half   = supply / 2
@@ -152,9 +160,16 @@ while $tries < 8
       let cmp_ns = falling * 1e9
     end
   end
-  echo "delay $delay_ns ns: decisions $&first $&second, right $&right"
+  echo "delay $delay_ns ns: decisions $&before_first $&first $&before_second $&second, right $&right"
 
   if $tries = 0
+    meas tran far_negative  find v(cmp) at=1098n
+    meas tran near_negative find v(cmp) at=1198n
+    meas tran far_positive  find v(cmp) at=1298n
+    meas tran near_positive find v(cmp) at=1398n
+    let same_sign = (far_negative lt 0.1 * supply) * (near_negative lt 0.1 * supply) * (far_positive gt 0.9 * supply) * (near_positive gt 0.9 * supply)
+    echo "same-sign decisions: $&far_negative $&near_negative $&far_positive $&near_positive, right $&same_sign"
+    let right = right * same_sign
     set product_right = "$&right"
     set product_cmp_ns = "$&cmp_ns"
     if right = 0

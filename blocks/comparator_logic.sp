@@ -28,4 +28,14 @@ Xclear    state_p AZ      VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 Xout_n CMP state_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter 0.42/0.84 (delay_slow_cold.csv)
 Xout_p CMP state_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+* ---------------------------------------------------------------- wire loads
+* Estimated: the decision lines run from the drawn core to these gates.
+Cw_decision_p DECISION_P VSS 2f
+Cw_decision_n DECISION_N VSS 2f
+Cw_set_p      set_p      VSS 1f
+Cw_set_n      set_n      VSS 1f
+Cw_state_p    state_p    VSS 1f
+Cw_state_n    state_n    VSS 1f
+Cw_cmp        CMP        VSS 1f
+
 .ends comparator_logic
