@@ -2,6 +2,7 @@
 * ============================================================================
 * offset.sp    comparator trip point after auto-zero
 * ============================================================================
+.include "$ROOT/blocks/comparator.sp"
 .option num_threads=1
 
 * The default reltol let the latch take wrong decisions with 24 mV at its

@@ -2,6 +2,7 @@
 * ============================================================================
 * resolve.sp    comparator decision time after an opposite bit
 * ============================================================================
+.include "$ROOT/blocks/comparator.sp"
 .option num_threads=1
 .option reltol=1e-4
 .param overdrive = 0.006
