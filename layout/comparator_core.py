@@ -38,7 +38,7 @@ MET2_PIN = (69, 16)
 # ----------------------------------------------------------------- wiring rules
 STUB = 0.23               # metal 1 stub width, as the generator's stripes
 VIA1_SIZE = 0.15
-VIA1_PAD_X = 0.29         # metal 1 around via 1, 0.07 across the stub
+VIA1_PAD_X = 0.32         # metal 1 and 2 around via 1, 0.085 on every side
 VIA1_PAD_Y = 0.32         # 0.085 along the stub
 TRACK = 0.30              # metal 2 track width
 TRACK_PITCH = 0.70
@@ -65,6 +65,8 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 
 def centred(cell, layer, x, y, width, height):
+    # snap the centre first, so that a via keeps its enclosure on both sides
+    x, y = snap(x), snap(y)
     rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
@@ -431,28 +433,26 @@ class Layout:
         for x in (x0, x1):
             centred(cell, MET1, x, y, VIA1_PAD_X, VIA1_PAD_Y)
             centred(cell, VIA1, x, y, VIA1_SIZE, VIA1_SIZE)
-        rect(cell, MET2, x0 - VIA1_PAD_X / 2, y - VIA1_PAD_Y / 2, x1 + VIA1_PAD_X / 2, y + VIA1_PAD_Y / 2)
+        x0, x1, y = snap(x0), snap(x1), snap(y)
+        rect(cell, MET2, x0 - VIA1_PAD_Y / 2, y - VIA1_PAD_Y / 2, x1 + VIA1_PAD_Y / 2, y + VIA1_PAD_Y / 2)
 
     # ------------------------------------------------------------- capacitors
-    def capacitor_row(self):
-        """Pairs side by side in one row, a dummy of the same size at each end."""
+    def capacitor_pairs(self):
         by_name = {capacitor.name: capacitor for capacitor in self.capacitors}
         pairs = [(by_name[name], by_name[name[:-2] + "_n"]) for name in sorted(by_name)
                  if name.endswith("_p") and name[:-2] + "_n" in by_name]
         paired = {capacitor.name for pair in pairs for capacitor in pair}
         if paired != set(by_name):
             raise SystemExit("unpaired capacitors: " + ", ".join(sorted(set(by_name) - paired)))
-        known = ["Xinput_cap", "Xstore1", "Xstore2"]
-        pairs.sort(key=lambda pair: known.index(pair[0].name[:-2]) if pair[0].name[:-2] in known else 9)
-        row = [("dummy", pairs[0][0])]
-        for first, second in pairs:
-            row += [("", first), ("", second)]
-        row.append(("dummy", pairs[-1][0]))
+        return pairs
 
-        block = gdstk.Cell(f"{CELL}_capacitors")
+    def capacitor_group(self, first, second):
+        """A matched pair between two dummies of its size, D A B D, so both
+        see the same surroundings."""
+        block = gdstk.Cell(f"{CELL}_{first.name[1:-2]}")
         pins = []
         x = 0.0
-        for kind, capacitor in row:
+        for kind, capacitor in (("dummy", first), ("", first), ("", second), ("dummy", first)):
             cell = self.cells[cell_name("cap_mim_m3_1", capacitor.params["w"], capacitor.params["l"])]
             bottom_plate = shapes(cell, MET3)[0]
             top_plate = max(shapes(cell, MET4), key=lambda box: (box[1][0] - box[0][0]))
@@ -544,16 +544,35 @@ class Layout:
         lower = Channel("lower", 0.0, self.row_bottom - 0.2)
         lower.pins = list(self.pins_down)
 
-        # loads above their own stage, capacitors below the row
+        # Each capacitor pair sits under the devices on its top plates, the
+        # floating side, whose wiring divides the signal
+        groups, cap_pins, cap_end = [], [], -1e9
+        row_pins = upper.pins + lower.pins
+        for first, second in self.capacitor_pairs():
+            block, pins, width = self.capacitor_group(first, second)
+            nets = {first.nodes[0], second.nodes[0]}
+            xs = [pin.x for pin in row_pins if pin.net in nets]
+            x = max(sum(xs) / len(xs) - width / 2, cap_end + 3.0)
+            groups.append((block, x))
+            cap_pins += [(net, x + local_x, local_y) for net, local_x, local_y in pins]
+            cap_end = x + width
+
+        # loads above their own stage, clear of the capacitors' straps
         loads = []
         resistors = self.resistors
+        cap_xs = [x for _, x, _ in cap_pins]
         for first, second in zip(resistors[0::2], resistors[1::2]):
             block, ends, width, height = self.resistor_block(first, second)
             drains = {first.nodes[1], second.nodes[1]}
             inputs = [unit.device for unit in self.row if unit.drain in drains and unit.device]
-            x = self.stage_centre(*inputs) - width / 2
+            centre = self.stage_centre(*inputs) - width / 2
+            for shift in [step * 0.275 * sign for step in range(40) for sign in (1, -1)]:
+                x = centre + shift
+                if all(abs(x + local_x - other) >= STRAP_PITCH for _, local_x, _ in ends for other in cap_xs):
+                    break
+            else:
+                raise SystemExit(f"no place for the loads {first.name} and {second.name}")
             loads.append((block, x, [(net, x + local_x, local_y) for net, local_x, local_y in ends]))
-        capacitors, cap_pins, cap_width = self.capacitor_row()
 
         straps = [[net, x, None, None] for net, x, _ in cap_pins]
         for _, _, ends in loads:
@@ -579,7 +598,8 @@ class Layout:
             self.top.add(gdstk.Reference(block, (snap(x), snap(res_y))))
         res_points = [(net, x, res_y + y) for _, _, pins in loads for net, x, y in pins]
         cap_y = lower.low - 3.0
-        self.top.add(gdstk.Reference(capacitors, (0, snap(cap_y))))
+        for block, x in groups:
+            self.top.add(gdstk.Reference(block, (snap(x), snap(cap_y))))
         cap_points = [(net, x, cap_y + y) for net, x, y in cap_pins]
         for strap, (net, x, y) in zip(straps, cap_points + res_points):
             ends[id(strap)].append(y)

@@ -1,0 +1,74 @@
+dulsar core_gain: preamplifier gain of the comparator core after auto-zero
+* ============================================================================
+* core_gain.sp    preamplifier gain from the core's inputs to the latch
+* ============================================================================
+.option num_threads=1
+.option reltol=1e-4
+.include "$ROOT/blocks/comparator_logic.sp"
+
+.param vinp = 0.45
+.param step = 0.002
+
+* ---------------------------------------------------------------- supplies and references
+Vdd       vdd      0    {vdd}
+Ibias     vdd      bcmp 2u
+Rbias     vdd      bcmp 10Meg
+Xdiode    bcmp     bcmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vcmp      vcmp_ref 0    1.2
+Rcmp      vcmp_ref vcmp 1k
+Ccmp      vcmp     0    10p
+Vcml      vcml_ref 0    1.3
+Rcml      vcml_ref vcml 1k
+Ccml      vcml     0    10p
+
+* ---------------------------------------------------------------- controls, the logic's row timing
+* Clamps release at 400, 450 and 500 ns, AZ falls at 550 ns, the latch stays
+* in reset, so the preamplifier alone carries the input to the latch's gates.
+Vaz       az_src   0 pwl(0 {vdd} 550n {vdd} 550.5n 0)
+Vazb      azb_src  0 pwl(0 0 550n 0 550.5n {vdd})
+Vrel0     rel0_src 0 pwl(0 0 400n 0 400.5n {vdd})
+Vrel1     rel1_src 0 pwl(0 0 450n 0 450.5n {vdd})
+Vrel2     rel2_src 0 pwl(0 0 500n 0 500.5n {vdd})
+Raz       az_src   az   50
+Razb      azb_src  az_b 50
+Rrel0     rel0_src rel0 50
+Rrel1     rel1_src rel1 50
+Rrel2     rel2_src rel2 50
+Vlatch    latch    0 0
+
+* ---------------------------------------------------------------- held signal and DAC tap
+* INP is the held sample, INN a DAC tap through the tree's 60 kOhm. The tap
+* steps down by 2 mV at 700 ns, so INP ends 2 mV above it.
+Vsignal   held     0    {vinp}
+Rsignal   held     inp  2k
+Csignal   inp      0    100f
+Vtap      tap      0    pwl(0 {vinp} 700n {vinp} 701n {vinp - step})
+Rtap      tap      inn  60k
+Ctap      inn      0    20f
+
+* ---------------------------------------------------------------- core and its load
+Xdut  vdd 0 inp inn vcmp vcml az az_b rel0 rel1 rel2 latch bcmp decision_p decision_n comparator_core
+Xload vdd 0 decision_p decision_n az cmp comparator_logic
+
+.control
+set num_threads=1
+save v(xdut.latch_p) v(xdut.latch_n) v(xdut.out1_p) v(xdut.out1_n) v(xdut.out2_p) v(xdut.out2_n) v(tap)
+tran 0.5n 1000n
+
+* ---------------------------------------------------------------- gain
+meas tran before_p find v(xdut.latch_p) at=690n
+meas tran before_n find v(xdut.latch_n) at=690n
+meas tran after_p  find v(xdut.latch_p) at=1000n
+meas tran after_n  find v(xdut.latch_n) at=1000n
+meas tran tap_before find v(tap) at=690n
+meas tran tap_after  find v(tap) at=1000n
+let gain = ((after_p - after_n) - (before_p - before_n)) / (tap_before - tap_after)
+echo "gain = $&gain"
+
+* ---------------------------------------------------------------- stage levels
+meas tran out1 find v(xdut.out1_p) at=1000n
+meas tran out2 find v(xdut.out2_p) at=1000n
+echo "out1_v = $&out1"
+echo "out2_v = $&out2"
+.endc
+.end
