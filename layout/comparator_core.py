@@ -487,21 +487,38 @@ class Layout:
             if net in spans:
                 low, high = spans[net]
                 spans[net] = (min(low, x), max(high, x))
-        # Left-edge packing: each net one interval on the lowest free track
-        tracks = []
-        order = sorted(spans, key=lambda net: spans[net][0])
-        for net in order:
+        # Left-edge packing: each net one interval on the lowest free track.
+        # A floating node (a capacitor's top plate) keeps the tracks beside it
+        # empty over its span, to keep clock and signal coupling off it.
+        floating = {capacitor.nodes[0] for capacitor in self.capacitors}
+        occupied = []                                  # per track: (low, high, floating)
+
+        def clear(number, low, high, wide):
+            if number < 0:
+                return True
+            if number >= len(occupied):
+                return True
+            return all(high + TRACK_GAP <= other_low or other_high + TRACK_GAP <= low
+                       for other_low, other_high, _ in occupied[number])
+
+        def guarded(number, low, high):
+            return any(other_floating and not (high + TRACK_GAP <= other_low or other_high + TRACK_GAP <= low)
+                       for side in (number - 1, number + 1) if 0 <= side < len(occupied)
+                       for other_low, other_high, other_floating in occupied[side])
+
+        for net in sorted(spans, key=lambda net: spans[net][0]):
             low, high = spans[net]
-            for number, last in enumerate(tracks):
-                if last + TRACK_GAP <= low:
-                    tracks[number] = high
-                    channel.tracks[net] = number
-                    break
-            else:
-                tracks.append(high)
-                channel.tracks[net] = len(tracks) - 1
+            wide = net in floating
+            number = 0
+            while not (clear(number, low, high, wide) and not guarded(number, low, high)
+                       and (not wide or (clear(number - 1, low, high, wide) and clear(number + 1, low, high, wide)))):
+                number += 1
+            while len(occupied) <= number:
+                occupied.append([])
+            occupied[number].append((low, high, wide))
+            channel.tracks[net] = number
         channel.spans = spans
-        return len(tracks)
+        return len(occupied) + (1 if any(wide for _, _, wide in occupied[-1]) else 0) if occupied else 0
 
     def track_y(self, channel, net):
         number = channel.tracks[net]
