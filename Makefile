@@ -7,10 +7,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 COSIM   := $(BUILD)/sar_cosim.so
 RTL     := rtl/sar_cosim.sv rtl/sar.sv
+LAYOUT  := $(BUILD)/layout/comparator_core.gds
 
-.PHONY: all cosim demo test pytest signoff tables clean
+.PHONY: all cosim layout layout-png demo test pytest signoff tables clean
 
-all: cosim
+all: cosim layout
 
 # ----------------------------------------------------------------- logic for d_cosim
 # vlnggen names its library after the first .v file it sees, so with .sv
@@ -24,6 +25,15 @@ $(COSIM): $(RTL)
 	test -f $(BUILD)/cosim/.so || { tail -20 $(BUILD)/cosim/vlnggen.log; exit 1; }
 	cp $(BUILD)/cosim/.so $@
 
+# ----------------------------------------------------------------- drawn comparator core
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/comparator_core.py blocks/comparator_core.sp
+	$(PYTHON) layout/comparator_core.py
+
+layout-png: $(LAYOUT)
+	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/layout.png -r layout/render.py
+
 # ----------------------------------------------------------------- use
 demo: cosim
 	signoff sim $(CONFIG) convert --corner typical
@@ -31,10 +41,10 @@ demo: cosim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: cosim pytest signoff
+test: cosim layout pytest signoff
 
 # ----------------------------------------------------------------- generated tables
 tables:
