@@ -6,8 +6,8 @@
 
 Devices come from the kit's generators in Magic. Placement, matching and
 wiring are this script's: one row of MOS units between two wiring channels
-(metal 2 tracks), the load resistors to the right above the upper channel,
-the capacitors below the lower channel, and metal 3 straps between them.
+(metal 2 tracks), the load resistors above the upper channel, the capacitors
+below the lower channel, and metal 3 and 4 straps between them.
 
     python3 layout/comparator_core.py [--out build/layout]
 """
@@ -46,6 +46,7 @@ TRACK_GAP = 0.80          # least gap between two nets on one track
 VIA2_SIZE = 0.20
 STRAP = 0.40              # metal 3 strap width
 STRAP_PITCH = 1.10
+LANDING = 0.50            # metal 3 under a via 3, 0.24 um2 at least
 VIA3_SIZE = 0.20
 UNIT_GAP = 0.70           # diffusion to diffusion between MOS units
 CHANNEL_MARGIN = 0.60     # device metal to the first track
@@ -68,6 +69,10 @@ def centred(cell, layer, x, y, width, height):
     # snap the centre first, so that a via keeps its enclosure on both sides
     x, y = snap(x), snap(y)
     rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+class Collision(Exception):
+    """Two straps of different nets would touch."""
 
 
 # ----------------------------------------------------------------- netlist
@@ -175,16 +180,18 @@ def plan(devices):
         return [take(name) for name in names]
 
     def singles(*names):
-        return [unit for name in names for unit in split(take(name), 1)]
+        return [unit for name in names if name in by_name for unit in split(take(name), 1)]
 
     def island(*names):
         return [tap("ntap", "VDD")] + singles(*names)
 
     row = [tap("ptap", "VSS")] + singles("Xinput_switch_p", "Xinput_switch_n")
     row += [tap("ptap", "VSS")] + common_centroid(take("Xinput1_p"), take("Xinput1_n"), "VSS")
+    row += singles("Xlimit1_p", "Xlimit1_n")
     row += island("Xclamp1_p", "Xclamp1_n")
     row += [tap("ptap", "VSS")] + interleaved_tails(take_all("Xtail1_"), take_all("Xtail2_"), "VSS")
     row += [tap("ptap", "VSS")] + common_centroid(take("Xinput2_p"), take("Xinput2_n"), "VSS")
+    row += singles("Xlimit2_p", "Xlimit2_n")
     row += island("Xclamp2_p", "Xclamp2_n")
     row += [tap("ptap", "VSS")] + singles("Xlatch_tail")
     row += common_centroid(take("Xlatch_input_p"), take("Xlatch_input_n"), "VSS")
@@ -305,7 +312,7 @@ class Layout:
         self.devices = {device.name: device for device in devices}
         self.folder = folder
         self.top = gdstk.Cell(CELL)
-        self.straps = []         # [net, x, y_low, y_high]
+        self.straps = []         # [net, x, y_low, y_high, layer]
         self.row, self.resistors, self.capacitors = plan(devices)
 
     # ------------------------------------------------------------- devices
@@ -394,8 +401,8 @@ class Layout:
     def resistor_block(self, first, second):
         """Two matched loads as four series segments each, A B B A B A A B.
 
-        Chains end at the bottom pads, where a via stack meets a metal 3
-        strap. Jumpers of the first load sit on the upper part of the pads
+        Chains end at the bottom pads, where a via stack meets a metal 4
+        strap, which passes over the capacitors' metal 3 straps. Jumpers of the first load sit on the upper part of the pads
         and those of the second on the middle, so they pass each other.
         """
         cell = self.cells[self.resistor_cell]
@@ -424,7 +431,9 @@ class Layout:
                 centred(block, VIA1, segment.x, y, VIA1_SIZE, VIA1_SIZE)
                 centred(block, MET2, segment.x, y, VIA1_PAD_X + 0.05, VIA1_PAD_Y + 0.05)
                 centred(block, VIA2, segment.x, y, VIA2_SIZE, VIA2_SIZE)
-                centred(block, MET3, segment.x, y, STRAP, STRAP)
+                centred(block, MET3, segment.x, y, LANDING, LANDING)
+                centred(block, VIA3, segment.x, y, VIA3_SIZE, VIA3_SIZE)
+                centred(block, MET4, segment.x, y, STRAP, STRAP)
                 ends.append((net, segment.x, y))
         width = (len(order) - 1) * RESISTOR_PITCH
         return block, ends, width, top[1]
@@ -483,7 +492,7 @@ class Layout:
         for pin in channel.pins:
             low, high = spans.get(pin.net, (pin.x, pin.x))
             spans[pin.net] = (min(low, pin.x), max(high, pin.x))
-        for net, x, _, _ in straps:
+        for net, x, _, _, _ in straps:
             if net in spans:
                 low, high = spans[net]
                 spans[net] = (min(low, x), max(high, x))
@@ -538,15 +547,19 @@ class Layout:
             centred(self.top, MET2, pin.x, y, VIA1_PAD_X, VIA1_PAD_Y)
 
     def draw_straps(self, channels):
-        for net, x, bottom, top in self.straps:
-            rect(self.top, MET3, x - STRAP / 2, bottom, x + STRAP / 2, top)
+        for net, x, bottom, top, layer in self.straps:
+            rect(self.top, layer, x - STRAP / 2, bottom - STRAP / 2, x + STRAP / 2, top + STRAP / 2)
             for channel in channels:
                 if net not in channel.tracks:
                     continue
                 y = self.track_y(channel, net)
+                if not bottom - 1e-6 <= y <= top + 1e-6:
+                    continue
                 centred(self.top, VIA2, x, y, VIA2_SIZE, VIA2_SIZE)
                 centred(self.top, MET2, x, y, VIA2_SIZE + 0.17, TRACK)
-                centred(self.top, MET3, x, y, STRAP, STRAP)
+                centred(self.top, MET3, x, y, LANDING, LANDING)
+                if layer == MET4:
+                    centred(self.top, VIA3, x, y, VIA3_SIZE, VIA3_SIZE)
 
     # ------------------------------------------------------------- whole cell
     def stage_centre(self, *names):
@@ -554,7 +567,19 @@ class Layout:
         return (min(xs) + max(xs)) / 2
 
     def build(self):
+        """Tries the loads at small shifts from their stages until no strap meets another."""
         self.build_cells()
+        problem = None
+        for step in range(24):
+            shift = (step + 1) // 2 * 0.55 * (1 if step % 2 else -1)
+            self.top = gdstk.Cell(CELL)
+            try:
+                return self.build_at(shift)
+            except Collision as error:
+                problem = error
+        raise SystemExit(f"no placement found: {problem}")
+
+    def build_at(self, shift):
         self.place_row()
         upper = Channel("upper", self.row_top + 0.2)
         upper.pins = list(self.pins_up)
@@ -565,42 +590,38 @@ class Layout:
         # floating side, whose wiring divides the signal
         groups, cap_pins, cap_end = [], [], -1e9
         row_pins = upper.pins + lower.pins
+        wanted = []
         for first, second in self.capacitor_pairs():
             block, pins, width = self.capacitor_group(first, second)
             nets = {first.nodes[0], second.nodes[0]}
             xs = [pin.x for pin in row_pins if pin.net in nets]
-            x = max(sum(xs) / len(xs) - width / 2, cap_end + 3.0)
+            wanted.append((sum(xs) / len(xs) - width / 2, block, pins, width))
+        for centre, block, pins, width in sorted(wanted, key=lambda group: group[0]):
+            x = max(centre, cap_end + 3.0)
             groups.append((block, x))
             cap_pins += [(net, x + local_x, local_y) for net, local_x, local_y in pins]
             cap_end = x + width
 
-        # loads above their own stage, clear of the capacitors' straps
+        # loads above their own stage
         loads = []
         resistors = self.resistors
-        cap_xs = [x for _, x, _ in cap_pins]
         for first, second in zip(resistors[0::2], resistors[1::2]):
             block, ends, width, height = self.resistor_block(first, second)
             drains = {first.nodes[1], second.nodes[1]}
             inputs = [unit.device for unit in self.row if unit.drain in drains and unit.device]
-            centre = self.stage_centre(*inputs) - width / 2
-            for shift in [step * 0.275 * sign for step in range(40) for sign in (1, -1)]:
-                x = centre + shift
-                if all(abs(x + local_x - other) >= STRAP_PITCH for _, local_x, _ in ends for other in cap_xs):
-                    break
-            else:
-                raise SystemExit(f"no place for the loads {first.name} and {second.name}")
+            x = self.stage_centre(*inputs) - width / 2 + shift
             loads.append((block, x, [(net, x + local_x, local_y) for net, local_x, local_y in ends]))
 
-        straps = [[net, x, None, None] for net, x, _ in cap_pins]
+        straps = [[net, x, None, None, MET3] for net, x, _ in cap_pins]
         for _, _, ends in loads:
-            straps += [[net, x, None, None] for net, x, _ in ends]
+            straps += [[net, x, None, None, MET4] for net, x, _ in ends]
         crossing = {pin.net for pin in upper.pins} & {pin.net for pin in lower.pins}
-        for net in sorted(crossing - {strap[0] for strap in straps}):
+        for net in sorted(crossing - {strap[0] for strap in straps if strap[4] == MET3}):
             xs = sorted(pin.x for pin in upper.pins + lower.pins if pin.net == net)
             x = xs[len(xs) // 2]
             while any(abs(x - strap[1]) < STRAP_PITCH for strap in straps):
                 x += STRAP_PITCH / 2
-            straps.append([net, x, None, None])
+            straps.append([net, x, None, None, MET3])
         self.straps = straps
 
         lower_tracks = self.assign_tracks(lower, straps)
@@ -622,14 +643,26 @@ class Layout:
             ends[id(strap)].append(y)
         for strap in straps:
             net = strap[0]
-            ys = ends[id(strap)] + [self.track_y(channel, net) for channel in (upper, lower)
+            channels = (upper,) if strap[4] == MET4 else (upper, lower)
+            ys = ends[id(strap)] + [self.track_y(channel, net) for channel in channels
                                     if net in channel.tracks]
             strap[2], strap[3] = min(ys), max(ys)
+
+        # metal 3 straps must not meet each other, nor the metal 3 landing
+        # pads where a metal 4 strap drops to its track
         for index, first in enumerate(straps):
             for second in straps[index + 1:]:
-                if first[0] != second[0] and abs(first[1] - second[1]) < STRAP_PITCH \
+                if first[0] == second[0]:
+                    continue
+                if first[4] == second[4] and abs(first[1] - second[1]) < STRAP_PITCH \
                         and first[2] < second[3] and second[2] < first[3]:
-                    raise SystemExit(f"straps of {first[0]} and {second[0]} collide at x {first[1]:.2f}")
+                    raise Collision(f"straps of {first[0]} and {second[0]} collide at x {first[1]:.2f}")
+                if first[4] != second[4]:
+                    high, low = (first, second) if first[4] == MET4 else (second, first)
+                    landing = self.track_y(upper, high[0])
+                    if abs(high[1] - low[1]) < STRAP_PITCH and low[2] - 1.0 < landing < low[3] + 1.0:
+                        raise Collision(f"the load strap of {high[0]} lands on the strap of {low[0]}"
+                                        f" at x {high[1]:.2f}")
 
         self.draw_channel(upper)
         self.draw_channel(lower)
