@@ -52,23 +52,54 @@ Xload vdd 0 decision_p decision_n az cmp comparator_logic
 
 .control
 set num_threads=1
-save v(xdut.latch_p) v(xdut.latch_n) v(xdut.out1_p) v(xdut.out1_n) v(xdut.out2_p) v(xdut.out2_n) v(tap)
+save v(tap)
++ v(xdut.gate1_p) v(xdut.gate1_n) v(xdut.out1_p) v(xdut.out1_n) v(xdut.gate2_p) v(xdut.gate2_n)
++ v(xdut.out2_p) v(xdut.out2_n) v(xdut.latch_p) v(xdut.latch_n)
 tran 0.5n 1000n
 
-* ---------------------------------------------------------------- gain
-meas tran before_p find v(xdut.latch_p) at=690n
-meas tran before_n find v(xdut.latch_n) at=690n
-meas tran after_p  find v(xdut.latch_p) at=1000n
-meas tran after_n  find v(xdut.latch_n) at=1000n
+* ---------------------------------------------------------------- differential steps
+* Each node pair's change from before the tap step to the end of the run
 meas tran tap_before find v(tap) at=690n
 meas tran tap_after  find v(tap) at=1000n
-let gain = ((after_p - after_n) - (before_p - before_n)) / (tap_before - tap_after)
-echo "gain = $&gain"
+let input = tap_before - tap_after
+meas tran gate1_p_before find v(xdut.gate1_p) at=690n
+meas tran gate1_p_after find v(xdut.gate1_p) at=1000n
+meas tran gate1_n_before find v(xdut.gate1_n) at=690n
+meas tran gate1_n_after find v(xdut.gate1_n) at=1000n
+let step_gate1 = (gate1_p_after - gate1_n_after) - (gate1_p_before - gate1_n_before)
+meas tran out1_p_before find v(xdut.out1_p) at=690n
+meas tran out1_p_after find v(xdut.out1_p) at=1000n
+meas tran out1_n_before find v(xdut.out1_n) at=690n
+meas tran out1_n_after find v(xdut.out1_n) at=1000n
+let step_out1 = (out1_p_after - out1_n_after) - (out1_p_before - out1_n_before)
+meas tran gate2_p_before find v(xdut.gate2_p) at=690n
+meas tran gate2_p_after find v(xdut.gate2_p) at=1000n
+meas tran gate2_n_before find v(xdut.gate2_n) at=690n
+meas tran gate2_n_after find v(xdut.gate2_n) at=1000n
+let step_gate2 = (gate2_p_after - gate2_n_after) - (gate2_p_before - gate2_n_before)
+meas tran out2_p_before find v(xdut.out2_p) at=690n
+meas tran out2_p_after find v(xdut.out2_p) at=1000n
+meas tran out2_n_before find v(xdut.out2_n) at=690n
+meas tran out2_n_after find v(xdut.out2_n) at=1000n
+let step_out2 = (out2_p_after - out2_n_after) - (out2_p_before - out2_n_before)
+meas tran latch_p_before find v(xdut.latch_p) at=690n
+meas tran latch_p_after find v(xdut.latch_p) at=1000n
+meas tran latch_n_before find v(xdut.latch_n) at=690n
+meas tran latch_n_after find v(xdut.latch_n) at=1000n
+let step_latch = (latch_p_after - latch_n_after) - (latch_p_before - latch_n_before)
 
-* ---------------------------------------------------------------- stage levels
-meas tran out1 find v(xdut.out1_p) at=1000n
-meas tran out2 find v(xdut.out2_p) at=1000n
-echo "out1_v = $&out1"
-echo "out2_v = $&out2"
+* ---------------------------------------------------------------- gain, and each step of it
+let gain = step_latch / input
+let coupling_input = step_gate1 / input
+let stage1 = step_out1 / step_gate1
+let coupling1 = step_gate2 / step_out1
+let stage2 = step_out2 / step_gate2
+let coupling2 = step_latch / step_out2
+echo "gain = $&gain"
+echo "coupling_input = $&coupling_input"
+echo "stage1_gain = $&stage1"
+echo "coupling1 = $&coupling1"
+echo "stage2_gain = $&stage2"
+echo "coupling2 = $&coupling2"
 .endc
 .end

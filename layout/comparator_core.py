@@ -123,6 +123,7 @@ class Unit:
     source: str
     x: float = 0.0
     cell: str = ""
+    flipped: bool = False   # gate contact on top, drain and source wired below
 
 
 @dataclass
@@ -210,6 +211,14 @@ def plan(devices):
     row.append(tap("ntap" if "pfet" in row[-1].model or row[-1].model == "ntap" else "ptap",
                    "VDD" if "pfet" in row[-1].model or row[-1].model == "ntap" else "VSS"))
 
+    # A switch on a floating node (a storage capacitor's top plate) is drawn
+    # upside down, so that the node stays in the lower channel with the gates
+    floating = {device.nodes[0] for device in devices
+                if device.model.endswith("cap_mim_m3_1") and device.nodes[1] != "VSS"}
+    for unit in row:
+        if unit.device and unit.gate not in floating and {unit.drain, unit.source} & floating:
+            unit.flipped = True
+
     for unit in row:
         if unit.device:
             bulk = by_name[unit.device].nodes[3]
@@ -277,7 +286,7 @@ class MosGeometry:
 def mos_geometry(cell):
     diff = shapes(cell, DIFF)[0]
     metal = sorted(shapes(cell, MET1), key=lambda box: box[0][0])
-    gate = [box for box in metal if box[1][1] < diff[0][1] + 1e-6]
+    gate = [box for box in metal if box[1][1] < diff[0][1] + 1e-6 or box[0][1] > diff[1][1] - 1e-6]
     stripes = [box for box in metal if box not in gate]
     if len(gate) != 1 or len(stripes) != 2:
         raise SystemExit(f"{cell.name}: expected two stripes and one gate pad on metal 1")
@@ -321,8 +330,9 @@ class Layout:
         for unit in self.row:
             if unit.model in ("ptap", "ntap"):
                 continue
-            unit.cell = cell_name(unit.model, unit.w, unit.l)
-            requests[unit.cell] = (unit.model, f"w {unit.w:.3f} l {unit.l:.3f} nf 1 guard 0 topc 0 botc 1")
+            unit.cell = cell_name(unit.model, unit.w, unit.l) + ("_flipped" if unit.flipped else "")
+            contacts = "topc 1 botc 0" if unit.flipped else "topc 0 botc 1"
+            requests[unit.cell] = (unit.model, f"w {unit.w:.3f} l {unit.l:.3f} nf 1 guard 0 {contacts}")
         self.segments = {}
         for resistor in self.resistors:
             count = 4
@@ -365,11 +375,18 @@ class Layout:
             origin = x - geometry.extent[0]
             unit.x = origin
             self.top.add(gdstk.Reference(self.cells[unit.cell], (snap(origin), 0)))
+            pad = geometry.gate
+            gate_x = origin + (pad[0][0] + pad[1][0]) / 2
             for stripe, net in ((geometry.left, unit.drain), (geometry.right, unit.source)):
                 centre = origin + (stripe[0][0] + stripe[1][0]) / 2
-                self.pins_up.append(Pin(net, centre, stripe[1][1], "below"))
-            pad = geometry.gate
-            self.pins_down.append(Pin(unit.gate, origin + (pad[0][0] + pad[1][0]) / 2, pad[0][1], "above"))
+                if unit.flipped:
+                    self.pins_down.append(Pin(net, centre, stripe[0][1], "above"))
+                else:
+                    self.pins_up.append(Pin(net, centre, stripe[1][1], "below"))
+            if unit.flipped:
+                self.pins_up.append(Pin(unit.gate, gate_x, pad[1][1], "below"))
+            else:
+                self.pins_down.append(Pin(unit.gate, gate_x, pad[0][1], "above"))
             self.row_top = max(self.row_top, geometry.extent[3])
             self.row_bottom = min(self.row_bottom, geometry.extent[1])
             x = origin + geometry.extent[2] + UNIT_GAP
@@ -499,7 +516,7 @@ class Layout:
         # Left-edge packing: each net one interval on the lowest free track.
         # A floating node (a capacitor's top plate) keeps the tracks beside it
         # empty over its span, to keep clock and signal coupling off it.
-        floating = {capacitor.nodes[0] for capacitor in self.capacitors}
+        floating = {capacitor.nodes[0] for capacitor in self.capacitors if capacitor.nodes[1] != "VSS"}
         occupied = []                                  # per track: (low, high, floating)
 
         def clear(number, low, high, wide):
