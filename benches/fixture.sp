@@ -7,6 +7,7 @@
 .option klu
 
 .include "$ROOT/blocks/sample_hold.sp"
+.include "$ROOT/blocks/comparator.sp"
 .include "$ROOT/blocks/column.sp"
 
 * ----------------------------------------------------------------- supply

@@ -5,6 +5,7 @@ front-end gain and zero-charge level
 .option num_threads=1
 .param step=0.06
 .include blocks/sample_hold.sp
+.include blocks/comparator.sp
 
 * ---------------------------------------------------------------- supplies and references
 Vdd      VDD 0 {vdd}

@@ -4,6 +4,7 @@ image lag of the front end from row to row
 * ============================================================================
 .option num_threads=1
 .include blocks/sample_hold.sp
+.include blocks/comparator.sp
 
 * ---------------------------------------------------------------- supplies and references
 Vdd      VDD 0 {vdd}

@@ -3,6 +3,7 @@ S/H OTA loop gain
 * sh_loop.sp    S/H OTA loop gain in auto-zero, transfer and hold
 * ============================================================================
 .option num_threads=1
+.include blocks/comparator.sp
 .param az_sh=1 xfer=0 hold=0 az=1 release=0
 
 * ---------------------------------------------------------------- supplies and references
