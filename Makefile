@@ -9,7 +9,7 @@ COSIM   := $(BUILD)/sar_cosim.so
 RTL     := rtl/sar_cosim.sv rtl/sar.sv
 LAYOUT  := $(BUILD)/layout/comparator_core.gds
 
-.PHONY: all cosim layout layout-png demo test pytest signoff tables clean
+.PHONY: all cosim layout layout-png demo test pytest signoff tables crossings clean
 
 all: cosim layout
 
@@ -45,6 +45,19 @@ signoff: cosim layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: cosim layout pytest signoff
+
+# ----------------------------------------------------------------- crossing corners
+# Each block's shortest bench beyond the three corners, outside CI. The
+# table in doc/crossings.rst is generated from the run.
+CROSSINGS        := slow_cold_high_supply,fast_hot_low_supply,slow_low_passives,fast_high_passives
+CROSSING_BENCHES := pixel_loop dark front_gain sh_loop resolve excursion ladder dac_settle headroom
+
+# A missed row still leaves its figure in the table, so the run's status
+# is not fatal here.
+crossings: cosim layout
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 \
+	  --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
+	$(PYTHON) doc/crossings.py $(BUILD)/crossings/spec doc/crossings.rst
 
 # ----------------------------------------------------------------- generated tables
 tables:
