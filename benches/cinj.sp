@@ -3,6 +3,9 @@ injection capacitance measured from the VINJ current
 * cinj.sp    injected charge with the pixel in reset and integrating
 * ============================================================================
 .option num_threads=1
+* ngspice's default gmin of 1 pS across each junction leaked DIODE by 22 e- per
+* 1.3 us, far above the kit's own junction leakage.
+.option gmin=1e-18
 .param step=0.1
 .include blocks/sample_hold.sp
 

@@ -3,6 +3,9 @@ front-end gain and zero-charge level
 * front_gain.sp    pixel and S/H conversion of one charge
 * ============================================================================
 .option num_threads=1
+* ngspice's default gmin of 1 pS across each junction leaked DIODE by 22 e- per
+* 1.3 us, far above the kit's own junction leakage.
+.option gmin=1e-18
 .param step=0.06
 .include blocks/sample_hold.sp
 

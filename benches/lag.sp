@@ -3,6 +3,9 @@ image lag of the front end from row to row
 * lag.sp    front-end memory of the previous row's charge
 * ============================================================================
 .option num_threads=1
+* ngspice's default gmin of 1 pS across each junction leaked DIODE by 22 e- per
+* 1.3 us, far above the kit's own junction leakage.
+.option gmin=1e-18
 .include blocks/sample_hold.sp
 
 * ---------------------------------------------------------------- supplies and references

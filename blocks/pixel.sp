@@ -19,21 +19,27 @@ Xload      OUT BPIX  VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=2 ad=1.89 as=1.89 p
 * its gate overlap kick, so a transmission gate balanced on DIODE at typical was
 * 2 mV off at slow_cold. The dummy is the same LVT device at half the switch's
 * channel, on the opposite edge, so its charge follows the switch's at every corner.
-Xinvert_n    RESET_B RST     VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter 0.42/0.84 (delay_typical.csv)
-Xinvert_p    RESET_B RST     VDD   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xreset       OUT     RESET_B DIODE VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ shortest LVT, no table: sized in pixel_loop
-Xreset_dummy DIODE   RST     DIODE VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half of reset's channel, same L and bias
+* Two switch fingers with the dummy between them in one strip
+* (OUT | reset_a | DIODE | dummy | DIODE | reset_b | OUT), so DIODE's p+ has only
+* short free edges. Their junction leakage is DIODE's dark current, 48 fA per um of
+* free edge at fast_hot. Each shared diffusion is split between its two devices.
+Xinvert_n    RESET_B RST     VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42 $ inverter 0.42/0.84 (delay_typical.csv)
+Xinvert_p    RESET_B RST     VDD   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
+Xreset_a     OUT     RESET_B DIODE VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12  as=0.059 pd=1.42 ps=0.70 $ shortest LVT, no table: sized in pixel_loop
+Xreset_b     OUT     RESET_B DIODE VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12  as=0.059 pd=1.42 ps=0.70 $ second finger
+Xreset_dummy DIODE   RST     DIODE VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.059 as=0.059 pd=0.70 ps=0.70 $ half of reset's channel, same L and bias
 
 * ---------------------------------------------------------------- clamp and select
 * Cclamp is 200 fF: with 500 fF the output settled too slowly after reset, and the
 * drift left after the clamp's release read as a 2 LSB zero-charge offset.
 * The clamp's dummy takes back the charge that the clamp leaves on CLN when it
-* opens (2 to 4 mV at VSH, most at fast_hot). Equal to the clamp, sized in front_gain.
+* opens. It is wider than the clamp because the select switch's charge at the read
+* and the S/H pedestal pull the zero down, most at fast_hot (-4.1 mV at W 0.42).
 Xclamp_cap   CLN     OUT     sky130_fd_pr__cap_mim_m3_1 w=9.84 l=9.84 $ 200 fF, bottom plate on the driven side
 Xclamp       CLN     CLAMP   VCLAMP VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1.3 kOhm/um at 0.3 V (switch_slow_cold.csv)
 Xclamp_inv_n CLAMP_B CLAMP   VSS    VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter 0.42/0.84 (delay_typical.csv)
 Xclamp_inv_p CLAMP_B CLAMP   VDD    VDD sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xclamp_dummy CLN     CLAMP_B CLN    VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same device as clamp
+Xclamp_dummy CLN     CLAMP_B CLN    VSS sky130_fd_pr__nfet_01v8    w=0.70 l=0.15 ad=0.20 as=0.20 pd=1.98 ps=1.98 $ centres VSH at zero charge over the corners (front_gain)
 Xselect      CLN     SEL     COL    VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 11 kOhm/um at 0.66 V (switch_slow_cold.csv)
 
 * ---------------------------------------------------------------- wire loads
