@@ -7,7 +7,7 @@ pixel dark drift over one frame
 * through the reset switch's junctions at 22 e- per 1.3 us. gmin is held far below
 * the kit's own junction leakage, so that the leakage decides.
 .option gmin=1e-18
-.param step=0.06 frame=25.6u start=1.3u
+.param step=0.06
 .include blocks/sample_hold.sp
 
 * ---------------------------------------------------------------- supplies and references
@@ -23,7 +23,8 @@ Rcl      vcl_src VCLAMP 1k
 Ccl      VCLAMP 0 10p
 
 * ---------------------------------------------------------------- controls
-* Reset off at 1 us, clamp and select off 200 and 300 ns later as in a row.
+* Reset off at 1 us, clamp and select off 200 and 300 ns later as in a row. The
+* frame is taken from 2 us, after the kicks of these edges have settled.
 * The S/H holds, so COL carries its line and Cs only.
 Vrst     l_rst   0 pwl(0 {vdd} 1.0u {vdd} 1.001u 0)
 Vclamp   l_clamp 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
@@ -40,9 +41,9 @@ Xd_hold  l_high  VSS VSS VDD VDD HOLD  sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------- calibration step
 * After the frame a VINJ step through the pixel's Cinj gives DIODE's capacitance.
 * An equal kit capacitor on the same step gives the charge.
-Vinj_src vinj_src 0 pwl(0 1.0 28u 1.0 28.001u {1.0-step})
+Vinj_src vinj_src 0 pwl(0 1.0 28.5u 1.0 28.501u {1.0-step})
 Rinj     vinj_src VINJ 1k
-Vref_src vref_src 0 pwl(0 1.0 28u 1.0 28.001u {1.0-step})
+Vref_src vref_src 0 pwl(0 1.0 28.5u 1.0 28.501u {1.0-step})
 Xref_cap vref_src 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * ---------------------------------------------------------------- pixel with its load
@@ -57,10 +58,10 @@ Cw_vsh   VSH VSS 110f
 .control
 set num_threads=1
 save v(diode) v(xpixel.out) v(xpixel.cln) v(vdd) i(vref_src)
-tran 2n 29u 0 20n
+tran 2n 29.5u 0 20n
 
 * ---------------------------------------------------------------- readings
-let t0 = 1.3u
+let t0 = 2u
 let t1 = t0 + 12.8u
 let t2 = t0 + 25.6u
 let d0 = -1
@@ -71,9 +72,9 @@ let after = -1
 meas tran d0 find v(diode) at=$&t0
 meas tran d1 find v(diode) at=$&t1
 meas tran d2 find v(diode) at=$&t2
-meas tran before find v(diode) at=27.9u
-meas tran after find v(diode) at=28.4u
-meas tran q_step integ i(vref_src) from=27.9u to=28.4u
+meas tran before find v(diode) at=28.4u
+meas tran after find v(diode) at=28.9u
+meas tran q_step integ i(vref_src) from=28.4u to=28.9u
 if (d0 < 0) | (d1 < 0) | (d2 < 0) | (before < 0) | (after < 0)
   echo "error: a DIODE reading is missing"
   quit 1

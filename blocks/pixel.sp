@@ -10,7 +10,10 @@ Cdiode     DIODE VSS 10f
 Xinject    VINJ  DIODE sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.65 fF at typical
 
 * ---------------------------------------------------------------- amplifier
-Xinput     OUT DIODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gain 24 at 3 uA (22 to 28 over the corners), gm/ID 15, gm/gds 21 at L 0.15 and 77 at L 0.3 (gmid_nfet_typical.csv)
+* Flicker noise of M1 sets the ENC. Its gate area is close to the best against the
+* diode node's capacitance, and the Miller capacitance of the wider gate takes the
+* charge gain back to the LSB of the narrow device (W 0.42, L 0.18, 46 e-).
+Xinput     OUT DIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=0.3 ad=0.55 as=0.55 pd=4.38 ps=4.38 $ gm/ID 19 and gm/gds 79 at 1.6 uA/um (gmid_nfet_typical.csv), gain 64 to 72 over the corners
 Xload      OUT BPIX  VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=2 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ 3 uA from the 2 uA BPIX unit, gm/gds 700 at L 2 (gmid_pfet_typical.csv)
 
 * ---------------------------------------------------------------- reset
