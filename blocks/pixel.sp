@@ -10,15 +10,14 @@ Cdiode     DIODE VSS 10f
 Xinject    VINJ  DIODE sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.65 fF at typical
 
 * ---------------------------------------------------------------- amplifier
-* Flicker noise of M1 sets the ENC. Its gate area is close to the best against the
-* diode node's capacitance, and the Miller capacitance of the wider gate takes the
-* charge gain back to the LSB of the narrow device (W 0.42, L 0.18, 46 e-).
+* Flicker noise of M1 sets the ENC, so its gate has 7.5 times the area of the first
+* cut (W 0.42, L 0.18, 46 e-). Its Miller capacitance holds the LSB where it was.
 Xinput     OUT DIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=0.3 ad=0.55 as=0.55 pd=4.38 ps=4.38 $ gm/ID 19 and gm/gds 79 at 1.6 uA/um (gmid_nfet_typical.csv), gain 64 to 72 over the corners
 Xload      OUT BPIX  VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=2 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ 3 uA from the 2 uA BPIX unit, gm/gds 700 at L 2 (gmid_pfet_typical.csv)
 
 * ---------------------------------------------------------------- reset
 * LVT PMOS switch, driven through a local inverter. At slow_cold the reset level
-* is 0.87 V, where an NMOS with its gate at 1.62 V does not conduct and gives only
+* is 0.74 V, where an NMOS with its gate at 1.62 V does not conduct and gives only
 * its gate overlap kick, so a transmission gate balanced on DIODE at typical was
 * 2 mV off at slow_cold. The dummy is the same LVT device at half the switch's
 * channel, on the opposite edge, so its charge follows the switch's at every corner.
