@@ -6,6 +6,11 @@
 * is not used for .noise, where it gives wrong results.
 .option klu
 
+* ngspice puts gmin across every junction, and its default of 1 pS drives
+* DIODE through the reset switch's junctions at about 20 e- per row. It is
+* held far below the kit's own junction leakage.
+.option gmin=1e-18
+
 .include "$ROOT/blocks/sample_hold.sp"
 .include "$ROOT/blocks/comparator.sp"
 .include "$ROOT/blocks/column.sp"
