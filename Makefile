@@ -8,7 +8,7 @@ BUILD   := build
 COSIM   := $(BUILD)/sar_cosim.so
 RTL     := rtl/sar_cosim.sv rtl/sar.sv
 
-.PHONY: all cosim demo test pytest signoff tables clean
+.PHONY: all cosim demo test pytest signoff sweep tables clean
 
 all: cosim
 
@@ -35,6 +35,15 @@ signoff: cosim
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: cosim pytest signoff
+
+# ----------------------------------------------------------------- charge sweep, outside CI
+# About 25 minutes of one thread a corner. The tables land in doc/transfer/.
+CORNERS := typical slow_cold fast_hot
+
+sweep: cosim
+	for corner in $(CORNERS); do \
+	  signoff sim benches/sweep.toml sweep --corner $$corner --out build/sweep/$$corner || exit 1; \
+	done
 
 # ----------------------------------------------------------------- generated tables
 tables:

@@ -13,7 +13,8 @@
 Vdd  vdd 0 {vdd}
 
 * ----------------------------------------------------------------- references
-.param vref_cmp=1.2 vref_cml=1.3 vref_fs=1.395
+.param vref_cmp=1.2 vref_cml=1.3
+.include "$ROOT/benches/references.sp"
 * Reference buffers of the chip: 1 kOhm output with 10 pF at the pin
 Vz    vz_src    0 0.25
 Rz    vz_src    vz    1k

@@ -14,7 +14,8 @@ Vdd       vdd       0         {vdd}
 Vz        vz_source 0         0.25
 Rz        vz_source vz        1k
 Cz        vz        0         10p
-Vfs       vfs_source 0        1.395
+.include "$ROOT/benches/references.sp"
+Vfs       vfs_source 0        {vref_fs}
 Rfs       vfs_source vfs      1k
 Cfs       vfs       0         10p
 

@@ -85,9 +85,8 @@ save v(vsh)
 tran 0.2n 13.4u 0 0.2n
 
 * ---------------------------------------------------------------- readings
-* VSH in hold, 540 ns into each reading row
-compose charge   values 0 0 1500 0    750 750 0
-compose previous values 0 0 0    1500 0   750 750
+* VSH in hold, 540 ns into each reading row. The rows read 0, 0, 1500, 0, 750,
+* 750 and 0 e-, after 0, 0, 0, 1500, 0, 750 and 750 e-.
 let reading = vector(7)
 let k = 0
 while k < 7
@@ -102,29 +101,36 @@ while k < 7
   let k = k + 1
 end
 
-* ---------------------------------------------------------------- fit
-* VSH = V0 + s * charge + m * previous, least squares on centred rows
-let dq = charge - mean(charge)
-let dp = previous - mean(previous)
-let dv = reading - mean(reading)
-let sqq = mean(dq * dq)
-let spp = mean(dp * dp)
-let sqp = mean(dq * dp)
-let sqv = mean(dq * dv)
-let spv = mean(dp * dv)
-let slope = (spp * sqv - sqp * spv) / (sqq * spp - sqp * sqp)
-let memory = (sqq * spv - sqp * sqv) / (sqq * spp - sqp * sqp)
-let lag = 100 * memory / slope
-let lsb = 1e5 * slope
-let after_full = 1000 * (reading[3] - reading[1])
-let after_half = 1000 * (reading[5] - reading[4])
+* ---------------------------------------------------------------- memory
+* Each estimate compares two rows with the same charge and a different previous
+* charge, so the conversion's own curvature cancels. The change is taken per
+* unit of the previous charge's own VSH step.
 let zero = reading[1]
 let full = reading[2]
+let half = reading[4]
+let after_full = 1000 * (reading[3] - reading[1])
+let after_half = 1000 * (reading[5] - reading[4])
+let zero_after_half = 1000 * (reading[6] - reading[1])
+let memory_full = 100 * (reading[3] - reading[1]) / (full - zero)
+let memory_half = 100 * (reading[5] - reading[4]) / (half - zero)
+let memory_zero_half = 100 * (reading[6] - reading[1]) / (half - zero)
+let lag = memory_full
+if abs(memory_half) gt abs(lag)
+  let lag = memory_half
+end
+if abs(memory_zero_half) gt abs(lag)
+  let lag = memory_zero_half
+end
+let lsb = 1000 * (full - zero) / 15
 echo "vsh_zero = $&zero"
 echo "vsh_full = $&full"
 echo "lsb_mv = $&lsb"
 echo "zero_after_full_mv = $&after_full"
 echo "half_after_half_mv = $&after_half"
+echo "zero_after_half_mv = $&zero_after_half"
+echo "memory_full_pct = $&memory_full"
+echo "memory_half_pct = $&memory_half"
+echo "memory_zero_half_pct = $&memory_zero_half"
 echo "lag_pct = $&lag"
 .endc
 .end

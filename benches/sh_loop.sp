@@ -53,7 +53,10 @@ Cw_vsh   VSH_CMP VSS 10f
 Rcol         COL VCLAMP 3k
 Cw_col       COL VSS 60f
 Xfilter      COL      COL_SLOW  VSS sky130_fd_pr__res_high_po w=0.35 l=92
-Xsample      COL_SLOW AZ_SH     PLATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xsample      COL_LATE AZ_SH     PLATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xsample_late COL_SLOW AZ_LATE   COL_LATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdelay_late  AZ_SH    AZ_LATE   VSS sky130_fd_pr__res_high_po w=0.35 l=92
+Xslow_late   AZ_LATE  VSS       sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 Xplate_xfer  VCLAMP   XFER_LATE PLATE VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xplate_hold  VCLAMP   HOLD      PLATE VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdelay_xfer  XFER     XFER_LATE VSS sky130_fd_pr__res_high_po w=0.35 l=92

@@ -2,20 +2,27 @@
 # ============================================================================
 # trimmed.py    tester's trim search on the transistor column
 # ============================================================================
-"""Runs the production trim search at one corner, then sixteen conversions.
+"""Runs the production trim search at one corner, then converts the code
+centres and the transition windows, and finds transitions 1 and 15.
 
 The charges are Cinj times the VINJ step, with Cinj measured from a step
 taken back while RST holds DIODE. The gain is the DAC's LSB at the trim over
 the VSH step per 100 e-, both taken from the transistors at this corner.
 """
 import os
+import resource
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dulsar import simulate, tester  # noqa: E402
+from dulsar import simulate, tester, transfer  # noqa: E402
+
+CENTRES_E = [transfer.LSB_E * (code + 0.5) for code in range(transfer.CODES)]
+WINDOW_E = 30.0
+RESOLUTION_E = 2.0
+POINTS = 5
 
 
 def main():
@@ -40,17 +47,44 @@ def main():
     print(f"trim_chosen = {result.trim}")
     print(f"trim_split = {int(result.split)}")
 
-    # ------------------------------------------------------------- sixteen conversions
-    deck = simulate.convert_deck(ROOT, header, netlist, result.trim, cinj)
-    conversion = simulate.run_deck(deck, folder, "convert", ROOT)
-    codes_wrong, step_mv = simulate.require(conversion, "codes_wrong", "lsb_mv")
+    # ------------------------------------------------------------- centres and windows, one run
+    window = transfer.window_charges(WINDOW_E)
+    charges = sorted(CENTRES_E + window)
+    codes, held = column.convert(result.trim, charges, held_e=(CENTRES_E[0], CENTRES_E[-1]))
+    by_charge = dict(zip(charges, codes))
+
+    codes_wrong = sum(by_charge[charge] != code for code, charge in enumerate(CENTRES_E))
+    misses = transfer.window_misses(window, [by_charge[charge] for charge in window], WINDOW_E)
+    for charge, read, due in misses:
+        print(f"window: {charge:g} e- reads {read}, not {due}")
+    step_mv = 1000 * (held[CENTRES_E[-1]] - held[CENTRES_E[0]]) / (len(CENTRES_E) - 1)
     if step_mv <= 0:
         raise simulate.SimulationError(f"VSH falls with charge ({step_mv} mV per 100 e-)")
 
-    print(f"codes_wrong = {int(codes_wrong)}")
+    print(f"codes_wrong = {codes_wrong}")
+    print(f"window_wrong = {len(misses)}")
     print(f"vsh_step_mv = {step_mv:.4f}")
     print(f"gain_before_e_per_lsb = {100 * lsb_mv[tester.FIRST_TRIM] / step_mv:.3f}")
     print(f"gain_e_per_lsb = {100 * lsb_mv[result.trim] / step_mv:.3f}")
+
+    # ------------------------------------------------------------- first and last transitions
+    # The brackets come from every conversion at the chosen trim so far.
+    readings = list(by_charge.items())
+    for trial in result.trials:
+        if trial.trim == result.trim:
+            readings += zip(trial.charges_e, trial.codes)
+    readings = transfer.checked_readings(*zip(*readings))
+    start = {code: transfer.bracket(readings, code) for code in (transfer.FIRST, transfer.LAST)}
+    found = transfer.search(lambda charges: column.read(result.trim, charges), start,
+                            resolution_e=RESOLUTION_E, points=POINTS)
+    first, last = found[transfer.FIRST], found[transfer.LAST]
+    print(f"first_transition_e = {first.charge_e:.2f}")
+    print(f"first_transition_bracket_e = {first.width_e:.2f}")
+    print(f"last_transition_e = {last.charge_e:.2f}")
+    print(f"last_transition_bracket_e = {last.width_e:.2f}")
+    print(f"column_runs = {column.runs + 1}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"simulation_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     return 0
 
 

@@ -6,7 +6,8 @@
 * ---------------------------------------------------------------- input capacitor, driven plate
 * Cs leaves COL when AZ_SH falls and sits on VCLAMP through transfer and hold, while
 * the pixel's clamp holds COL there. The pixel's reset kick on COL then never reaches Cs.
-Xsample      COL_SLOW AZ_SH     PLATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 26 kOhm at 0.66 V (switch_slow_cold.csv)
+Xsample      COL_LATE AZ_SH     PLATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 26 kOhm at 0.66 V (switch_slow_cold.csv)
+Xsample_late COL_SLOW AZ_LATE   COL_LATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as sample
 Xplate_xfer  VCLAMP   XFER_LATE PLATE VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.3 kOhm at 0.3 V (switch_slow_cold.csv)
 Xplate_hold  VCLAMP   HOLD      PLATE VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as plate_xfer
 
@@ -19,6 +20,14 @@ Xplate_hold  VCLAMP   HOLD      PLATE VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 
 Xfilter      COL      COL_SLOW  VSS sky130_fd_pr__res_high_po w=0.35 l=92 $ 100 kOhm
 Xdelay_xfer  XFER     XFER_LATE VSS sky130_fd_pr__res_high_po w=0.35 l=92 $ 100 kOhm
 Xslow_xfer   XFER_LATE VSS      sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4    $ 40 fF
+
+* ---------------------------------------------------------------- plate floats while auto-zero starts
+* The zero switches short the held VSH onto SUM as a row starts, and Cs carries
+* that kick onto the plate. Sample_late joins the plate to COL about 20 ns later,
+* after the OTA has brought SUM back, so the kick stays on the floating plate and
+* never reaches the pixel (image lag). Sample alone still opens on AZ_SH's edge.
+Xdelay_late  AZ_SH    AZ_LATE   VSS sky130_fd_pr__res_high_po w=0.35 l=92 $ 100 kOhm
+Xslow_late   AZ_LATE  VSS       sky130_fd_pr__cap_mim_m3_1 w=12 l=12      $ 300 fF, 30 ns with delay_late
 
 * ---------------------------------------------------------------- capacitors
 Xsample_a    SUM PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cs, 2 x 50 fF

@@ -18,6 +18,7 @@ ROW_NS = 1600
 INJECT_NS = 1000
 RETURN_NS = 240
 READ_NS = 1060
+HOLD_NS = 540
 EDGE_NS = 10
 SETTLE_ROWS = 1
 CALIBRATION_ROW = SETTLE_ROWS
@@ -89,7 +90,9 @@ def prologue(title, header, netlist):
     return (f"{title}\n.include {header}\n.include {netlist}\n.option num_threads=1\n")
 
 
-def trial_deck(header, netlist, trim, steps_v, calibration_v=0.0):
+def trial_deck(header, netlist, trim, steps_v, calibration_v=0.0, held=()):
+    """Converts each step in its own row; `held` lists the steps whose VSH
+    in hold is printed as vsh_<index>."""
     rows = SETTLE_ROWS + len(steps_v) + 1
     stop = row_start(rows - 1) + READ_NS + 40
     lines = [prologue("dulsar trim trial", header, netlist),
@@ -100,7 +103,8 @@ def trial_deck(header, netlist, trim, steps_v, calibration_v=0.0):
              '.include "$ROOT/benches/fixture.sp"\n',
              injection_source(steps_v, calibration_v),
              ".control\nset num_threads=1\n",
-             "save v(valid) v(dout3) v(dout2) v(dout1) v(dout0) v(vdd) v(vinj_src) i(vinj_src)\n",
+             "save v(valid) v(dout3) v(dout2) v(dout1) v(dout0) v(vdd) v(vinj_src) i(vinj_src)"
+             + (" v(xcol.vsh)\n" if held else "\n"),
              f"tran 1n {stop}n 0 2n\n",
              "meas tran supply find v(vdd) at=100n\n",
              "let half = supply / 2\nlet valid_last = -1\n",
@@ -122,6 +126,11 @@ def trial_deck(header, netlist, trim, steps_v, calibration_v=0.0):
         lines.append("let code = 8 * (bit3 gt supply / 2) + 4 * (bit2 gt supply / 2)"
                      " + 2 * (bit1 gt supply / 2) + (bit0 gt supply / 2)\n")
         lines.append(f'echo "code_{index} = $&code"\n')
+    for index in held:
+        at = row_start(SETTLE_ROWS + index + 1) + HOLD_NS
+        lines.append(f"let vsh = -1\nmeas tran vsh find v(xcol.vsh) at={at}n\n"
+                     f"if vsh lt 0\n  echo \"error: VSH of conversion {index} was not read\"\n  quit 1\nend\n"
+                     f'echo "vsh_{index} = $&vsh"\n')
     lines.append(".endc\n.end\n")
     return "".join(lines)
 
@@ -194,7 +203,15 @@ class Column:
         return [-tester.injection_step_v(charge, self.cinj_f) for charge in charges_e]
 
     def read(self, trim, charges_e):
+        return self.convert(trim, charges_e)[0]
+
+    def convert(self, trim, charges_e, held_e=()):
+        """Codes of the charges, converted in their order, and VSH in hold
+        for the charges in held_e."""
+        held = [list(charges_e).index(charge) for charge in held_e]
         self.runs += 1
-        deck = trial_deck(self.header, self.netlist, trim, self.steps(charges_e))
+        deck = trial_deck(self.header, self.netlist, trim, self.steps(charges_e), held=held)
         figures = run_deck(deck, self.folder, f"trial{self.runs}_trim{trim}")
-        return [int(value) for value in require(figures, *(f"code_{index}" for index in range(len(charges_e))))]
+        codes = require(figures, *(f"code_{index}" for index in range(len(charges_e))))
+        levels = require(figures, *(f"vsh_{index}" for index in held))
+        return [int(code) for code in codes], dict(zip(held_e, levels))
