@@ -9,7 +9,7 @@ COSIM   := $(BUILD)/sar_cosim.so
 RTL     := rtl/sar_cosim.sv rtl/sar.sv
 LAYOUT  := $(BUILD)/layout/comparator_core.gds
 
-.PHONY: all cosim layout layout-png demo test pytest signoff tables crossings clean
+.PHONY: all cosim layout layout-png demo test pytest signoff sweep tables crossings clean
 
 all: cosim layout
 
@@ -58,6 +58,15 @@ crossings: cosim layout
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 \
 	  --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
 	$(PYTHON) doc/crossings.py $(BUILD)/crossings/spec doc/crossings.rst
+
+# ----------------------------------------------------------------- charge sweep, outside CI
+# About 25 minutes of one thread a corner. The tables land in doc/transfer/.
+CORNERS := typical slow_cold fast_hot
+
+sweep: cosim
+	for corner in $(CORNERS); do \
+	  signoff sim benches/sweep.toml sweep --corner $$corner --out build/sweep/$$corner || exit 1; \
+	done
 
 # ----------------------------------------------------------------- generated tables
 tables:
