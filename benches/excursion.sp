@@ -3,6 +3,7 @@ dulsar excursion: comparator storage nodes over whole conversions
 * excursion.sp    storage node swing over SAR conversions
 * ============================================================================
 .include "$ROOT/blocks/comparator.sp"
+.include "$ROOT/benches/references.sp"
 .option num_threads=1
 .option reltol=1e-4
 
@@ -20,7 +21,7 @@ Ccml      vcml     0   10p
 Vz        vz_ref   0   0.25
 Rz        vz_ref   vz  1k
 Cz        vz       0   10p
-Vfs       vfs_ref  0   1.395
+Vfs       vfs_ref  0   {vref_fs}
 Rfs       vfs_ref  vfs 1k
 Cfs       vfs      0   10p
 
