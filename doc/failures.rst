@@ -81,6 +81,60 @@ Fix: PMOS clamps at VCMP = 1.2 V (input and A2-input clamps) and
 VCML = 1.3 V (latch-input clamps), with NMOS input stages at those levels.
 Their on-resistance at slow_cold is 33 kOhm and 21.6 kOhm.
 
+1.7 Storage nodes beyond the rails
+----------------------------------
+
+In a whole-column conversion at typical the latch inputs reached 2.42 V and
+2.25 V and out2_n 2.22 V, up to 0.6 V above VDD, where the drains of the
+latch-input clamps forward-bias into their n-well.
+
+Cause: two parts added up. A saturated stage 2 drops nothing across one
+load, so the latch input sits at VCML + 0.72 V = 2.02 V for as long as the
+stage saturates. On top of that the StrongARM's reset edge kicks the
+on-side input gate by about 0.4 V, because that node and out2 move
+together and weigh only about 12 fF.
+
+Fix: anti-parallel nfet diodes (W 4 um, L 0.5 um) across each stage's
+outputs hold the saturated swing to 0.25 to 0.45 V a side, and a 50 fF MIM
+from each out2 to VSS takes the kick. The excursion bench keeps every
+floating storage node and stage output within 200 mV of the rails
+(own row storage_nodes_in_rails).
+
+1.8 Planted clamp fault not caught by the resolve bench
+-------------------------------------------------------
+
+With the stage-1 clamps held on through the comparison phase, the first
+input-edge resolve bench still decided every case right down to 3 ns of
+strobe delay.
+
+Cause: every 6 mV overdrive followed an opposite 4-LSB decision, so the
+input's edge always had the final input's sign. A comparator that passes
+only edges through its clamped input capacitors decides those cases right.
+
+Fix: the bench also makes two 6 mV decisions after a 4-LSB decision of the
+same sign, at the product's strobe, where the edge runs against the final
+sign. The faulty copy gets those wrong and prints no figure.
+
+1.9 Latch offset over the gain, not switch injection
+----------------------------------------------------
+
+The residual offset was to come from switch charge injection alone, with the
+latch offset (15 mV sigma in the design review's case 10) over the gain as a
+smaller term. The residual bench at fast_hot (40 samples, schematic) split
+the 0.196 mV sigma into 0.0023 mV of injection, 0.00008 mV of incomplete
+storage and 0.194 mV of latch offset over the gain.
+
+Cause: the latch's own offset is 9.6 mV sigma and is divided by a gain near
+50. The only injection that no later stage stores is the latch-input
+clamps', which sits beside the latch offset and is divided by the same gain,
+so their ratio (about 85) does not depend on the gain. Loads of 150 kOhm
+(gain 69) and input pairs of W 16 um (gain 21) moved both terms together.
+
+Fix: none in this architecture. Storing the latch's offset as well would be
+an architecture change for review. The residual meets the specification's
+2 mV sigma by a factor of five, and the split is printed as two stretch
+rows (residual_injection, residual_rest).
+
 2 DAC
 =====
 
@@ -138,6 +192,24 @@ Cause: VDAC carries no DC current, so reltol 1e-3 lets it settle only within
 about 0.5 mV.
 
 Fix: the ladder bench sets reltol 1e-6 and vntol 1e-9.
+
+2.6 Tap tree at the top taps after VFS was raised
+-------------------------------------------------
+
+With VFS at 1.49 V the dac_settle bench took 25.6 ns at slow_cold against
+the 22 ns budget. The slowest step was code 14 to 15 at trim 15.
+
+Cause: tap 15 sits at 0.748 V there, where the slow_cold switch table gives
+an nfet about 64 kOhm per um instead of 27 kOhm at 0.708 V, so the four 2 um
+switches in series put about 128 kOhm ahead of the 60 fF load. Widening the
+whole tree to 4 um helped trim 15 (20.3 ns) but slowed trim 0 (25.3 ns),
+because each code step recharges the tree's nodes from the ladder.
+
+Fix: each tree switch is sized for the highest tap that it passes at
+slow_cold and trim 15: 5 um on the path to tap 15, 2 to 3 um for taps 12 to
+14, 1.5 um for taps 8 to 11 and 1 um for the lower half (56 um in all, 60 um
+before). Settling is 17.0, 15.1 and 14.2 ns at slow_cold, typical and
+fast_hot, and the ladder's DNL, span ratios and LSB at trim 8 are unchanged.
 
 3 Tester
 ========
@@ -236,6 +308,65 @@ pixel amplifier to a rail.
 
 Fix: the 1 GH inductor now closes the pixel's DC loop from OUT to DIODE.
 The estimate is 42.4, 42.8 and 41.6 e- at typical, slow_cold and fast_hot.
+
+4.7 Latch-input clamp level in the column fixture
+-------------------------------------------------
+
+The column fixture drove VCML at 1.2 V while the comparator was designed and
+checked with its latch-input clamps at 1.3 V.
+
+Cause: the fixture was written before the comparator's levels were chosen.
+
+Fix: the fixture drives VCML at 1.3 V, as the comparator's own benches do.
+
+4.8 Row timing of the front_gain bench
+--------------------------------------
+
+The front_gain bench raised RST for 50 ns, where the SAR logic raises it for
+100 ns, and its other phases also differed from the logic's. With the
+logic's timing the zero-charge reading moved by up to 5 mV.
+
+Cause: the bench was written from an early draft of the row timing.
+
+Fix: the bench uses the logic's row timing, as the lag bench does.
+
+4.9 Non-monotonic readings in the transition search
+---------------------------------------------------
+
+The first transition searches on the trimmed column stopped with a
+non-monotonic transition 15: 1475.4 e- read 15 and 1476.9 e- read 14.
+
+Cause: the first charge of the group followed a 118 e- row and the others
+followed about 1500 e-, and the front end's memory of about 0.3% moved the
+reading by about 4 e-.
+
+Fix: each group of a search run is led by a row at its bracket's lower
+edge, whose code is not used.
+
+4.10 Column decks without the gmin setting
+------------------------------------------
+
+After the pixel's dark-drift fix the convert bench at typical read nine codes
+one low (codes 7 to 15), with VSH at zero charge 9.2 mV below VZ.
+
+Cause: the pixel's own benches set gmin to 1e-18 S (note 5.13), but the
+column's fixture still ran with ngspice's 1 pS, which now drove DIODE by
+about 20 e- within a row against a reset balance no longer tuned to it.
+
+Fix: the fixture sets gmin to 1e-18 S as well. Convert at typical then
+reads every code right, with VSH at zero charge 1.0 mV below VZ.
+
+4.11 Scratch runs without the kit's spinit
+------------------------------------------
+
+A deck run by hand from the sign-off command's header gave an LSB of
+22.9 mV at slow_cold, where the sign-off run gave 24.9 mV.
+
+Cause: ngspice read no .spiceinit, so the kit's compatibility setting
+(ngbehavior=hsa) was missing.
+
+Fix: runs made by hand copy the kit's spinit beside the deck as .spiceinit,
+as the sign-off command does.
 
 5 Front end
 ===========
@@ -354,24 +485,6 @@ moving, and a coarse step misplaces the edges against each other.
 Fix: the lag bench runs with a 0.2 ns maximum step. The column benches use
 2 ns, which after the fix gives a lag of -0.06% in the whole column.
 
-2.6 Tap tree at the top taps after VFS was raised
--------------------------------------------------
-
-With VFS at 1.49 V the dac_settle bench took 25.6 ns at slow_cold against
-the 22 ns budget. The slowest step was code 14 to 15 at trim 15.
-
-Cause: tap 15 sits at 0.748 V there, where the slow_cold switch table gives
-an nfet about 64 kOhm per um instead of 27 kOhm at 0.708 V, so the four 2 um
-switches in series put about 128 kOhm ahead of the 60 fF load. Widening the
-whole tree to 4 um helped trim 15 (20.3 ns) but slowed trim 0 (25.3 ns),
-because each code step recharges the tree's nodes from the ladder.
-
-Fix: each tree switch is sized for the highest tap that it passes at
-slow_cold and trim 15: 5 um on the path to tap 15, 2 to 3 um for taps 12 to
-14, 1.5 um for taps 8 to 11 and 1 um for the lower half (56 um in all, 60 um
-before). Settling is 17.0, 15.1 and 14.2 ns at slow_cold, typical and
-fast_hot, and the ladder's DNL, span ratios and LSB at trim 8 are unchanged.
-
 5.9 Zero-charge offset at slow_cold
 -----------------------------------
 
@@ -416,7 +529,8 @@ Cause: the p+ junctions of the reset switch and its dummy leak into DIODE at
 85 C and raise it by about 0.3 mV per microsecond, which the pixel reads as
 a negative charge. The bench's diode has no leakage of its own to compare.
 
-Fix: none yet. The zero_charge_offset row is on the pending list.
+Fix: none at the time. The cause given here was wrong, and notes 5.13 to
+5.16 give the real one and its fix.
 
 5.12 Lag figure at slow_cold
 ----------------------------
@@ -431,25 +545,225 @@ thins as DIODE falls. In scratch runs fitted with a square term as well, the
 old design gave -0.30% and the new reset -0.29%. The memory itself is the
 auto-zero kick of 5.7, which is unchanged.
 
-Fix: none yet. The image_lag row is on the pending list.
+Fix: none at the time. Notes 5.21 and 5.22 give the fix of the memory and
+of the figure.
 
-4.7 Latch-input clamp level in the column fixture
--------------------------------------------------
+5.13 Dark drift of DIODE
+------------------------
 
-The column fixture drove VCML at 1.2 V while the comparator was designed and
-checked with its latch-input clamps at 1.3 V.
+With RST off and no charge, DIODE rose 22 e- per 1.3 us at typical (15 at
+slow_cold, 30 at fast_hot), about 430 e- over the 25.6 us frame of a 16-row
+rolling shutter. Its weak temperature dependence did not fit the junction
+leakage that note 5.11 gave as the cause.
 
-Cause: the fixture was written before the comparator's levels were chosen.
+Cause: ngspice puts gmin (1 pS by default) across every junction. The reset
+switch's source and both sides of its dummy are p+ diffusions in an n-well
+at VDD, so three gmin conductances fed DIODE with about 1 pA each. The kit's
+own terms were measured per device: gate tunnelling and GIDL are off in the
+models, the channels carry 1e-18 A or less, and the junction terms give
+0.35 fA at typical and 169 fA at fast_hot.
 
-Fix: the fixture drives VCML at 1.3 V, as the comparator's own benches do.
+Fix: every pixel and column deck sets gmin to 1e-18 S, far below the kit's
+junction leakage. The dark bench (own row dark_drift, 10 e- over 25.6 us)
+now gives 0.03, 0.00 and 9.1 e- at typical, slow_cold and fast_hot.
 
-4.8 Row timing of the front_gain bench
+5.14 Reset balance tuned against the simulator's leakage
+--------------------------------------------------------
+
+With gmin lowered, VSH at zero charge became +6.2, +4.6 and +1.7 mV at the
+three corners (front_gain, previous pixel).
+
+Cause: the reset and its dummy left a -1.75 mV step on DIODE at typical,
+and the gmin drift over 1.3 us had offset that step in the reading.
+
+Fix: the reset switch is two fingers with the dummy between them, sharing
+DIODE's diffusions. The step is within 0.07 mV at every corner.
+
+5.15 Junction leakage at fast_hot
+---------------------------------
+
+With gmin lowered, the kit's junction leakage of the reset switch and its
+dummy still gave about 27 e- per frame at fast_hot.
+
+Cause: each device had its own p+ diffusions on DIODE, whose free edges
+leak about 48 fA per um at 85 C.
+
+Fix: one strip OUT, reset_a, DIODE, dummy, DIODE, reset_b, OUT, so each
+DIODE diffusion lies between two gates. The leakage is about 56 fA, 9.1 e-
+per frame at fast_hot. The longest integration time within 0.1 LSB is then
+28 us at fast_hot, just over the frame.
+
+5.16 Zero-charge offset at fast_hot after the gmin fix
+------------------------------------------------------
+
+After notes 5.13 to 5.15 VSH at zero charge was -0.46, -1.72 and -4.13 mV
+at typical, slow_cold and fast_hot (front_gain).
+
+Cause: the charge that the clamp and select switches leave on CLN and COL at
+the read (the select switch carries more at 1.98 V), and the S/H's own
+pedestal of about -1.6 to -2.0 mV.
+
+Fix: the clamp's dummy is W 0.70 um instead of an equal copy of the clamp.
+
+5.17 Dark bench window
+----------------------
+
+The first dark runs took the frame from the fall of SEL, and that edge's
+kick settled inside the window (7.3 e- at fast_hot instead of 9.1 e-).
+
+Fix: the frame starts 700 ns after SEL opens.
+
+5.18 Noise attempt with too much gain
+-------------------------------------
+
+M1 at W 0.84 um, L 0.36 um gave an ENC of 27.5 e- but an LSB of 33.3 mV at
+typical, which takes VSH past its 0.70 V window at full scale.
+
+Cause: the longer channel raised the pixel's gain from 24 to 62.
+
+Fix: a wider gate, whose Miller capacitance brings the LSB back. M1 is
+W 1.9 um, L 0.3 um, with an LSB of 23.2 mV at typical and an ENC estimate of
+27.1, 24.9 and 29.4 e- at the three corners (noise bench, estimate from
+.noise).
+
+5.19 Lag figure moved by tiny junction changes
+----------------------------------------------
+
+Leaving the contact off one DIODE diffusion of the reset strip cut the
+fast_hot drift to 8.0 e- but moved the lag figure at slow_cold from -0.19%
+to -0.29%. A change of 0.015 um2 of junction cannot do that physically.
+
+Cause: the lag bench's figure moves by about 0.1% with such changes and with
+its time step (0.2 ns against 0.1 ns changed it by 0.02% on the previous
+pixel).
+
+Fix: the contacted strip is kept, and the lag figure was changed to compare
+rows of equal charge (note 5.22).
+
+5.20 S/H pedestal set by the order of two switches
+--------------------------------------------------
+
+A dummy on the S/H plate and a wider sample switch cancelled the transfer's
+pedestal in front_gain (+0.5, 0.0 and +1.2 mV at the three corners, from
+-2.0, -0.7 and -3.0 mV) but not in the column (-2.6 mV at typical, -4.7 mV
+at fast_hot). A slower opening of the zero switches gave -7.3 mV in the
+column at fast_hot.
+
+Cause: the sample switch opens on AZ_SH's edge and the zero switches about
+1 ns later, while the OTA still carries the sample switch's charge onto SUM,
+so how much of it arrives depends on sub-nanosecond timing that differs
+between the pulse sources of front_gain and the logic's buffers.
+
+Fix: neither change was kept (note 5.21).
+
+5.21 Auto-zero kick and hold overlap at the row start
+-----------------------------------------------------
+
+At typical with trim 8, charges of k x 100 + 25 e- converted one code low for
+11 of 16 values, and every transition sat 20 to 40 e- late. VSH at zero
+charge was 3.45 mV below tap 0 in the column, while front_gain read
++0.4 mV.
+
+Cause: HOLD falls as AZ_SH rises. The sample switch closed while the hold
+switch was still opening, so COL was tied for a moment to VCLAMP through the
+plate, and a few nanoseconds later the zero switches shorted the held VSH
+onto SUM, whose kick Cs carried onto COL. The pixel's floating clamp node
+kept part of both. The ladder's return current through the VZ pin was ruled
+out: tap 0 and the S/H's reference are the same node, and 9.3 uA forced
+into the pin moved the zero-charge VSH by 0.05 mV.
+
+Fix: a second sample switch (sample_late) in series, driven from AZ_SH
+through 100 kOhm and 300 fF, joins the plate to COL 20 to 30 ns after the row
+starts. The sampling instant is unchanged. VSH at zero charge is then
+0.25 mV above VZ at typical (convert, with the previous pixel).
+
+5.22 Lag figure with curvature
+------------------------------
+
+The lag bench fitted VSH linearly in the charge and the previous charge, so
+the conversion's curvature entered the figure (note 5.12).
+
+Fix: the figure is the largest of three differences between rows of equal
+charge and different previous charge, per unit of the previous charge's own
+VSH step. The S/H before the fix of note 5.21 reads -0.22% at slow_cold with
+it.
+
+6 Layout
+========
+
+6.1 Generated devices edited in place
+-------------------------------------
+
+The first extraction of the drawn core showed every MOS device at W 2 um,
+L 2 um, and LVS failed.
+
+Cause: Magic's gencell edits an existing instance of the same name, and
+every device cell was generated through one instance name, so each call
+rewrote the cells made before it.
+
+Fix: every gencell call gets its own instance name.
+
+6.2 Via enclosure lost to rounding
+----------------------------------
+
+KLayout and Magic reported metal 1 and metal 2 enclosure errors of 0.005 um
+at the resistor jumpers' vias.
+
+Cause: each edge of a via and of its pad was snapped to the 5 nm grid on its
+own, so a centred pad could lose 5 nm on one side.
+
+Fix: the script snaps the centre first and draws both shapes about it.
+
+6.3 Capacitor landing pads near the plates
+------------------------------------------
+
+The first layout failed capm.2b and capm.11: the metal 3 pad under the via 3
+of each top plate lay 0.6 um from the bottom plate.
+
+Cause: MIM rules keep unrelated metal 3 1.2 um from a bottom plate and
+1.34 um from the top plate.
+
+Fix: the top plate's metal 4 rises to a landing pad 1.6 um above the bottom
+plate.
+
+6.4 Preamplifier gain lost to wiring
+------------------------------------
+
+The first extracted core gave a preamplifier gain of 55 at typical and 38 at
+fast_hot, against 77 and 53 on the schematic (core_gain bench), under the 40
+that keeps the latch term of the residual below 0.4 mV.
+
+Cause: the wiring of the floating nodes divides the signal at each coupling
+capacitor. Each capacitor pair was placed far from the devices on its top
+plate, and the clamps put every floating node into both wiring channels.
+
+Fix: each capacitor pair sits under the devices on its top plates, the
+clamps are drawn upside down so the floating nodes stay in the lower channel
+with the gates they drive, and the tracks beside a floating node are kept
+empty. The extracted core gives 64, 91 and 44 at typical, slow_cold and
+fast_hot.
+
+6.5 Load straps against capacitor straps
+----------------------------------------
+
+With the comparator's kickback capacitors added, no position of the load
+resistors within 11 um of their stage kept the resistors' metal 3 straps
+clear of the capacitors' straps.
+
+Cause: both kinds of strap ran on metal 3 through the upper channel.
+
+Fix: the loads reach their tracks on metal 4 straps, which pass over the
+capacitors' metal 3. Only the metal 3 landing pads are checked against the
+metal 3 straps, and the script tries the loads at small shifts from their
+stage until none meet.
+
+6.6 Diffusion far from a substrate tap
 --------------------------------------
 
-The front_gain bench raised RST for 50 ns, where the SAR logic raises it for
-100 ns, and its other phases also differed from the logic's. With the
-logic's timing the zero-charge reading moved by up to 5 mV.
+Magic's full rules flagged n-diffusions of the tail array more than 15 um
+from a p-tap (LU.2).
 
-Cause: the bench was written from an early draft of the row timing.
+Cause: taps stood only between device groups, and the tail array is 46 um
+long.
 
-Fix: the bench uses the logic's row timing, as the lag bench does.
+Fix: the row inserts a tap wherever 12 um have passed since the last one.
