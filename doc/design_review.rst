@@ -9,8 +9,10 @@ The column plan was reviewed before design by reviewers who had no part in
 it. They were given the specification and the plan, worked concrete cases
 through it by hand with the kit's model parameters, and reported only faults
 that they could show with a failing case. A second reading of the plan added
-four cases (11 to 14). The plan was changed as listed below, and no limit of
-the specification was changed.
+four cases (11 to 14). A review of the first whole column on transistors,
+run away from the code centres and over a whole integration time, added
+cases 15 to 21. The plan was changed as listed below, and no limit of the
+specification was changed.
 
 2 Findings
 ==========
@@ -132,3 +134,71 @@ run that covers it.
        the smallest margin. Hold has the smallest margin, as the case
        predicts, but with the OTA as designed it is still above 55 degrees.
      - sh_loop bench
+   * - 15
+     - At typical with trim 8, charges of k x 100 + 25 e- convert one code
+       low for 11 of 16 values, and every transition sits 0 to 40 e- late
+       (code widths of 80 to 120 e- at fast_hot) while the DNL row reads
+       7e-6 LSB. VSH at zero charge is 3.4 mV below tap 0.
+     - misses conversion rows
+     - The ladder's return current was ruled out (tap 0 and the S/H's
+       reference are one node). The causes were the simulator's gmin on
+       DIODE (case 16), the auto-zero kick and hold overlap at the row start
+       (a late second sample switch in the S/H) and the pixel's curvature
+       (case 17's input device).
+     - trimmed bench, rows first_transition and transition_window at every
+       corner after the tester's own trim; ``make sweep``
+   * - 16
+     - RST off at 1 us, no charge, VINJ still: DIODE rises 22 e- per 1.3 us
+       at typical, 430 e- over a 25.6 us frame, with little temperature
+       dependence.
+     - misses conversion rows in the array
+     - The drift was ngspice's gmin across the reset's junctions. Every pixel
+       and column deck sets gmin to 1e-18 S, and the reset is two fingers
+       around its dummy, which cuts the kit's junction leakage at fast_hot
+       from 169 to 56 fA.
+     - dark bench, rows dark_drift and pixel_nodes_in_rails, every corner
+   * - 17
+     - ENC is 46 e-, almost all the flicker noise of the 0.42 x 0.18 um
+       input device, so code-centre charges would convert wrongly about a
+       quarter of the time in silicon.
+     - degrades margin
+     - Three recorded attempts. M1 is W 1.9 um, L 0.3 um, and its Miller
+       capacitance keeps the LSB at the comparator at 23.2 mV.
+     - noise bench (noise_enc, estimate from .noise), convert
+       (lsb_at_comparator), pixel_loop
+   * - 18
+     - The resolve bench starts its clock at the latch edge, so its 0.46 ns
+       is the latch's regeneration alone. Strobes 5 and 10 ns after the code
+       edge decide wrongly at slow_cold.
+     - row not really measured
+     - The figure is the earliest strobe delay after the code edge at which
+       both polarities decide right, found to 1 ns, plus the strobe-to-CMP
+       time. The product's strobe, 50 ns after the code edge, is checked in
+       the same bench, also after a same-sign decision.
+     - resolve bench (comparator_resolve, extracted core)
+   * - 19
+     - In a whole conversion at typical the latch inputs reach 2.42 V, where
+       the drains of the latch-input clamps forward-bias into their n-well.
+     - degrades reliability and margin
+     - Anti-parallel diodes across each stage's outputs limit the saturated
+       swing, and 50 fF capacitors on the stage-2 outputs take the latch's
+       kick.
+     - excursion bench (storage_nodes_in_rails, every corner)
+   * - 20
+     - No bench shows that the residual offset comes from switch injection,
+       nor that the preamplifier stays linear at its worst stored offset.
+       The datasheet's latch term (15 mV over 46) exceeds the measured total.
+     - promise not shown
+     - The residual bench splits the residual. The latch offset is 9.6 mV
+       sigma and its term over the gain is the whole residual, about 85
+       times the injection, whatever the gain. That part of the promise is
+       not met in this architecture and is recorded as open. The stored bench
+       shows both stages at 97% of their gain with a 4.5-sigma offset stored.
+     - residual bench (stretch rows), stored bench (stored_offset_decisions)
+   * - 21
+     - The datasheet calls the pixel's reset a transmission gate, where the
+       netlist has an LVT PMOS alone.
+     - misleads the reader
+     - The datasheet describes the reset as drawn: two LVT PMOS fingers
+       around a half-size dummy.
+     - datasheet section 4.1
