@@ -24,6 +24,11 @@ WINDOW_E = 30.0
 RESOLUTION_E = 2.0
 POINTS = 5
 
+# The front end's readings scatter by a few electrons from row to row near a
+# transition (about 3 e- at fast_hot). A band up to the first-transition
+# row's own tolerance is kept as the transition's bracket.
+SCATTER_E = 10.0
+
 
 def main():
     header = os.environ["SIGNOFF_HEADER"]
@@ -76,12 +81,14 @@ def main():
     readings = transfer.checked_readings(*zip(*readings))
     start = {code: transfer.bracket(readings, code) for code in (transfer.FIRST, transfer.LAST)}
     found = transfer.search(lambda charges: column.read(result.trim, charges), start,
-                            resolution_e=RESOLUTION_E, points=POINTS)
+                            resolution_e=RESOLUTION_E, points=POINTS, scatter_e=SCATTER_E)
     first, last = found[transfer.FIRST], found[transfer.LAST]
     print(f"first_transition_e = {first.charge_e:.2f}")
     print(f"first_transition_bracket_e = {first.width_e:.2f}")
     print(f"last_transition_e = {last.charge_e:.2f}")
     print(f"last_transition_bracket_e = {last.width_e:.2f}")
+    print(f"first_transition_scattered = {int(first.scattered)}")
+    print(f"last_transition_scattered = {int(last.scattered)}")
     print(f"column_runs = {column.runs + 1}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"simulation_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")

@@ -27,6 +27,7 @@ class Transition:
     code: int
     below_e: float
     above_e: float
+    scattered: bool = False  # readings disagree inside the band, which is not narrowed further
 
     @property
     def charge_e(self) -> float:
@@ -58,16 +59,23 @@ def checked_readings(charges_e: Sequence[float], codes: Sequence[int]) -> list[t
     return readings
 
 
-def bracket(readings: Sequence[tuple[float, int]], code: int) -> Transition:
-    """The closest charges either side of the change to `code` or above."""
+def bracket(readings: Sequence[tuple[float, int]], code: int, scatter_e: float = 0.0) -> Transition:
+    """The closest charges either side of the change to `code` or above.
+
+    Readings that disagree over at most scatter_e electrons make a scattered
+    transition, whose band runs from the lowest charge that reads `code` or
+    more to the highest that reads below it. A wider disagreement fails.
+    """
     below = [charge for charge, reading in readings if reading < code]
     above = [charge for charge, reading in readings if reading >= code]
     if not below or not above:
         raise TransferError(f"the conversions do not bracket transition {code}")
     low, high = max(below), min(above)
     if low > high:
-        raise TransferError(f"transition {code} is not monotonic: {low:g} e- reads below {code} "
-                            f"and {high:g} e- reads {code} or more")
+        if low - high > scatter_e:
+            raise TransferError(f"transition {code} is not monotonic: {low:g} e- reads below {code} "
+                                f"and {high:g} e- reads {code} or more")
+        return Transition(code, high, low, scattered=True)
     return Transition(code, low, high)
 
 
@@ -96,13 +104,15 @@ def worst_offset(found: Sequence[Transition]) -> Transition:
 
 # ---------------------------------------------------------------- search
 def search(read: Reader, start: Mapping[int, Transition], resolution_e: float = 2.0,
-           points: int = 5, rounds: int = 4) -> dict[int, Transition]:
+           points: int = 5, rounds: int = 4, scatter_e: float = 0.0) -> dict[int, Transition]:
     """Narrows each bracket to resolution_e by converting `points` charges
     spread evenly inside it, all transitions in one run a round.
 
     Each group of charges follows a lead row at its bracket's lower edge, whose
     code is not used, so that every reading follows a charge close to its own
     and the front end's memory of the row before is the same for all of them.
+    A transition whose readings scatter over at most scatter_e electrons
+    keeps its band as its bracket.
     """
     if points < 1 or resolution_e <= 0:
         raise TransferError("a search needs at least one point and a positive resolution")
@@ -112,7 +122,8 @@ def search(read: Reader, start: Mapping[int, Transition], resolution_e: float = 
             raise TransferError(f"bracket of transition {code} is malformed")
 
     for _ in range(rounds):
-        open_codes = [code for code, transition in sorted(found.items()) if transition.width_e > resolution_e]
+        open_codes = [code for code, transition in sorted(found.items())
+                      if transition.width_e > resolution_e and not transition.scattered]
         if not open_codes:
             return found
         charges, leads = [], []
@@ -129,9 +140,10 @@ def search(read: Reader, start: Mapping[int, Transition], resolution_e: float = 
             inside = [(charge, reading) for charge, reading in readings
                       if found[code].below_e < charge < found[code].above_e]
             edges = [(found[code].below_e, code - 1), (found[code].above_e, code)]
-            found[code] = bracket(sorted(inside + edges), code)
+            found[code] = bracket(sorted(inside + edges), code, scatter_e)
 
-    unresolved = [code for code, transition in found.items() if transition.width_e > resolution_e]
+    unresolved = [code for code, transition in found.items()
+                  if transition.width_e > resolution_e and not transition.scattered]
     if unresolved:
         raise TransferError(f"transitions {unresolved} are not resolved to {resolution_e:g} e- "
                             f"after {rounds} rounds")

@@ -154,6 +154,51 @@ def test_search_of_a_reader_that_drops_codes_fails():
         transfer.search(lambda charges: [0] * (len(charges) - 1), {1: transfer.Transition(1, 70.0, 130.0)})
 
 
+def scattering_column(band_e):
+    """Reader whose transition 1 lies at 100 e-, except that 100 + band_e / 2
+    reads 0 and 100 - band_e / 2 reads 1, as the front end's scatter does."""
+    def read(charges):
+        codes = ideal_column()(charges)
+        return [0 if abs(charge - (100 + band_e / 2)) < 0.01 else
+                1 if abs(charge - (100 - band_e / 2)) < 0.01 else code
+                for charge, code in zip(charges, codes)]
+    return read
+
+
+def test_scattered_transition_keeps_its_band():
+    readings = transfer.checked_readings([90, 97, 103, 110], [0, 1, 0, 1])
+    found = transfer.bracket(readings, 1, scatter_e=10.0)
+    assert found.scattered
+    assert (found.below_e, found.above_e) == (97, 103)
+    assert found.charge_e == pytest.approx(100.0)
+    assert found.width_e == pytest.approx(6.0)
+
+
+def test_scatter_wider_than_allowed_fails():
+    readings = transfer.checked_readings([90, 97, 103, 110], [0, 1, 0, 1])
+    with pytest.raises(transfer.TransferError):
+        transfer.bracket(readings, 1, scatter_e=5.0)
+    with pytest.raises(transfer.TransferError):
+        transfer.bracket(readings, 1)
+
+
+def test_search_stops_at_a_scattered_band():
+    start = {1: transfer.Transition(1, 70.0, 130.0)}
+    read = scattering_column(band_e=10.0)
+    found = transfer.search(read, {1: transfer.Transition(1, 90.0, 110.0)}, points=3, scatter_e=12.0)
+    assert found[1].scattered
+    assert found[1].charge_e == pytest.approx(100.0, abs=3.0)
+    assert transfer.search(ideal_column(), start, scatter_e=12.0)[1].scattered is False
+
+
+def test_search_of_falling_codes_fails_with_scatter_allowed():
+    def falling(charges):
+        return [1 if charge < 100 else 0 for charge in charges]
+
+    with pytest.raises(transfer.TransferError):
+        transfer.search(falling, {1: transfer.Transition(1, 70.0, 130.0)}, scatter_e=10.0)
+
+
 # ----------------------------------------------------------------- window
 def test_window_of_an_ideal_column_is_clean():
     charges = transfer.window_charges(30.0)
