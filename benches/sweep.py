@@ -42,7 +42,7 @@ def main():
         lead = [max(chunk[0] - STEP_E, 0.0)] if part else []
         codes += column.read(result.trim, lead + chunk)[len(lead):]
 
-    found = transfer.transitions(charges, codes)
+    found = transfer.transitions(charges, codes, scatter_e=STEP_E)
     widths = transfer.code_widths(found)
     worst = transfer.worst_offset(found)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -51,7 +51,8 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     lines = [f"# benches/sweep.py, `signoff sim benches/sweep.toml sweep --corner {corner}` at commit {commit}",
-             f"# schematic, trim {result.trim} from the tester's search, Cinj {cinj * 1e15:.4f} fF, "
+             f"# schematic blocks with the comparator core extracted, trim {result.trim} from the tester's "
+             f"search, Cinj {cinj * 1e15:.4f} fF, "
              f"charges 0 to {TOP_E:g} e- in {STEP_E:g} e- steps",
              f"{'transition':>10} {'charge_e':>9} {'error_e':>8} {'width_e':>8}"]
     for transition in found:

@@ -80,10 +80,10 @@ def bracket(readings: Sequence[tuple[float, int]], code: int, scatter_e: float =
 
 
 # ---------------------------------------------------------------- sweep
-def transitions(charges_e: Sequence[float], codes: Sequence[int]) -> list[Transition]:
+def transitions(charges_e: Sequence[float], codes: Sequence[int], scatter_e: float = 0.0) -> list[Transition]:
     """Transitions 1 to 15 of a sweep that covers every code."""
     readings = checked_readings(charges_e, codes)
-    return [bracket(readings, code) for code in range(FIRST, LAST + 1)]
+    return [bracket(readings, code, scatter_e) for code in range(FIRST, LAST + 1)]
 
 
 def code_widths(found: Sequence[Transition]) -> dict[int, float]:
