@@ -63,7 +63,7 @@ crossings: cosim layout
 # About 25 minutes of one thread a corner. The tables land in doc/transfer/.
 CORNERS := typical slow_cold fast_hot
 
-sweep: cosim
+sweep: cosim layout
 	for corner in $(CORNERS); do \
 	  signoff sim benches/sweep.toml sweep --corner $$corner --out build/sweep/$$corner || exit 1; \
 	done
