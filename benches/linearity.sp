@@ -8,6 +8,7 @@ front-end transfer over the conversion range
 .option gmin=1e-18
 .param qe=1.602177e-19 cinj=2.645f vinj0=1.0
 .include blocks/sample_hold.sp
+.include blocks/comparator.sp
 
 * ---------------------------------------------------------------- supplies and references
 Vdd      VDD 0 {vdd}
