@@ -58,24 +58,26 @@ def checked_readings(charges_e: Sequence[float], codes: Sequence[int]) -> list[t
     return readings
 
 
-def bracket(readings: Sequence[tuple[float, int]], code: int) -> Transition:
-    """The closest charges either side of the change to `code` or above."""
+def bracket(readings: Sequence[tuple[float, int]], code: int, strict: bool = True) -> Transition:
+    """The closest charges either side of the change to `code` or above.
+
+    Unless strict, a code that falls back is returned as a negative width."""
     below = [charge for charge, reading in readings if reading < code]
     above = [charge for charge, reading in readings if reading >= code]
     if not below or not above:
         raise TransferError(f"the conversions do not bracket transition {code}")
     low, high = max(below), min(above)
-    if low > high:
+    if low > high and strict:
         raise TransferError(f"transition {code} is not monotonic: {low:g} e- reads below {code} "
                             f"and {high:g} e- reads {code} or more")
     return Transition(code, low, high)
 
 
 # ---------------------------------------------------------------- sweep
-def transitions(charges_e: Sequence[float], codes: Sequence[int]) -> list[Transition]:
+def transitions(charges_e: Sequence[float], codes: Sequence[int], strict: bool = True) -> list[Transition]:
     """Transitions 1 to 15 of a sweep that covers every code."""
     readings = checked_readings(charges_e, codes)
-    return [bracket(readings, code) for code in range(FIRST, LAST + 1)]
+    return [bracket(readings, code, strict) for code in range(FIRST, LAST + 1)]
 
 
 def code_widths(found: Sequence[Transition]) -> dict[int, float]:

@@ -67,6 +67,19 @@ def test_unbracketed_transition_fails():
         transfer.transitions([0, 10, 20], [0, 0, 0])
 
 
+def test_a_code_that_falls_back_is_kept_when_not_strict():
+    charges, codes = sweep(ideal_column())
+    codes[charges.index(1340.0)] = 12
+    with pytest.raises(transfer.TransferError):
+        transfer.transitions(charges, codes)
+    found = transfer.transitions(charges, codes, strict=False)
+    thirteen = found[12]
+    assert thirteen.code == 13
+    assert thirteen.below_e == 1340.0
+    assert thirteen.above_e == 1300.0
+    assert thirteen.width_e == pytest.approx(-40.0)
+
+
 def test_falling_codes_fail():
     charges, codes = sweep(ideal_column())
     with pytest.raises(transfer.TransferError):
