@@ -37,7 +37,7 @@ signoff: cosim
 test: cosim pytest signoff
 
 # ----------------------------------------------------------------- charge sweep, outside CI
-# About 25 minutes of one thread a corner. The tables land in doc/transfer/.
+# About 40 minutes of one thread a corner. The tables land in doc/transfer/.
 CORNERS := typical slow_cold fast_hot
 
 sweep: cosim
