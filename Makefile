@@ -60,7 +60,7 @@ crossings: cosim layout
 	$(PYTHON) doc/crossings.py $(BUILD)/crossings/spec doc/crossings.rst
 
 # ----------------------------------------------------------------- charge sweep, outside CI
-# About 25 minutes of one thread a corner. The tables land in doc/transfer/.
+# About 40 minutes of one thread a corner. The tables land in doc/transfer/.
 CORNERS := typical slow_cold fast_hot
 
 sweep: cosim layout

@@ -1,6 +1,8 @@
 # ============================================================================
 # test_transfer.py    transitions, code widths and their search
 # ============================================================================
+import math
+
 import pytest
 
 from dulsar import transfer
@@ -65,6 +67,20 @@ def test_worst_offset_in_both_orders():
 def test_unbracketed_transition_fails():
     with pytest.raises(transfer.TransferError):
         transfer.transitions([0, 10, 20], [0, 0, 0])
+
+
+def test_a_code_that_falls_back_is_kept_as_a_band():
+    charges, codes = sweep(ideal_column())
+    codes[charges.index(1340.0)] = 12
+    with pytest.raises(transfer.TransferError):
+        transfer.transitions(charges, codes)
+    found = transfer.transitions(charges, codes, scatter_e=math.inf)
+    thirteen = found[12]
+    assert thirteen.code == 13
+    assert thirteen.scattered
+    assert thirteen.below_e == 1300.0
+    assert thirteen.above_e == 1340.0
+    assert thirteen.width_e == pytest.approx(40.0)
 
 
 def test_falling_codes_fail():
