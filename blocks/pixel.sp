@@ -35,13 +35,14 @@ Xreset_dummy DIODE   RST     DIODE VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 * Cclamp is 200 fF: with 500 fF the output settled too slowly after reset, and the
 * drift left after the clamp's release read as a 2 LSB zero-charge offset.
 * The clamp's dummy takes back the charge that the clamp leaves on CLN when it
-* opens. It is wider than the clamp because the select switch's charge at the read
-* and the S/H pedestal pull the zero down, most at fast_hot (-4.1 mV at W 0.42).
+* opens. It equals the clamp: a wider one, sized against the S/H pedestal that the
+* S/H's late sample switch has since removed, put the column's first transition
+* at 81 e- at fast_hot.
 Xclamp_cap   CLN     OUT     sky130_fd_pr__cap_mim_m3_1 w=9.84 l=9.84 $ 200 fF, bottom plate on the driven side
 Xclamp       CLN     CLAMP   VCLAMP VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1.3 kOhm/um at 0.3 V (switch_slow_cold.csv)
 Xclamp_inv_n CLAMP_B CLAMP   VSS    VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter 0.42/0.84 (delay_typical.csv)
 Xclamp_inv_p CLAMP_B CLAMP   VDD    VDD sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xclamp_dummy CLN     CLAMP_B CLN    VSS sky130_fd_pr__nfet_01v8    w=0.70 l=0.15 ad=0.20 as=0.20 pd=1.98 ps=1.98 $ centres VSH at zero charge over the corners (front_gain)
+Xclamp_dummy CLN     CLAMP_B CLN    VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same device as clamp
 Xselect      CLN     SEL     COL    VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 11 kOhm/um at 0.66 V (switch_slow_cold.csv)
 
 * ---------------------------------------------------------------- wire loads
