@@ -688,6 +688,20 @@ charge and different previous charge, per unit of the previous charge's own
 VSH step. The S/H before the fix of note 5.21 reads -0.22% at slow_cold with
 it.
 
+5.23 Clamp dummy sized against a pedestal that was removed
+-----------------------------------------------------------
+
+With the pixel's clamp dummy at W 0.70 um and the S/H's late sample switch,
+both made in the same round, the trimmed column put transition 1 at 81 e- at
+fast_hot, 92.5 e- at typical and 97.5 e- at slow_cold, against 100 +- 10 e-.
+
+Cause: the dummy had been widened to cancel about -2 mV of S/H pedestal,
+which the late sample switch removed at the same time, so the zero moved by
+the dummy's extra charge.
+
+Fix: the dummy equals the clamp (W 0.42 um). front_gain then reads +2.7,
++2.7 and +0.8 mV at typical, slow_cold and fast_hot.
+
 6 Layout
 ========
 
