@@ -5,6 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/dulsar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
+JOBS    ?= 2
 COSIM   := $(BUILD)/sar_cosim.so
 RTL     := rtl/sar_cosim.sv rtl/sar.sv
 LAYOUT  := $(BUILD)/layout/comparator_core.gds
@@ -55,7 +56,7 @@ CROSSING_BENCHES := pixel_loop dark front_gain sh_loop resolve excursion ladder 
 # A missed row still leaves its figure in the table, so the run's status
 # is not fatal here.
 crossings: cosim layout
-	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 \
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
 	  --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
 	$(PYTHON) doc/crossings.py $(BUILD)/crossings/spec doc/crossings.rst
 
