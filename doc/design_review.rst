@@ -190,8 +190,9 @@ run that covers it.
        The datasheet's latch term (15 mV over 46) exceeds the measured total.
      - promise not shown
      - The residual bench splits the residual. The latch offset is 9.6 mV
-       sigma and its term over the gain is the whole residual, about 85
-       times the injection, whatever the gain. That part of the promise is
+       sigma on the schematic (18.6 mV on the extracted core), and its term
+       over the gain is the whole residual, about 85 times the injection
+       (130 times extracted), whatever the gain. That part of the promise is
        not met in this architecture and is recorded as open. The stored bench
        shows both stages at 97% of their gain with a 4.5-sigma offset stored.
      - residual bench (stretch rows), stored bench (stored_offset_decisions)

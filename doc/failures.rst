@@ -781,3 +781,18 @@ Cause: taps stood only between device groups, and the tail array is 46 um
 long.
 
 Fix: the row inserts a tap wherever 12 um have passed since the last one.
+
+6.7 Latch offset of the drawn core
+----------------------------------
+
+On the extracted core the residual bench at fast_hot gives a latch offset of
+-39.9 mV mean and 18.6 mV sigma at the latch inputs (40 samples), against no
+mean and 9.6 mV sigma on the schematic. The residual offset has a mean of
++0.97 mV and a sigma of 0.354 mV, which still meets the specification's
+2 mV.
+
+Cause: the wiring channels give the latch's decision and drain nodes tracks
+of different lengths and neighbours, so their capacitances differ, and the
+StrongARM's regeneration weighs that difference like an offset.
+
+Fix: none yet. A mirrored wiring of the latch is the remedy.
