@@ -36,7 +36,7 @@ layout-png: $(LAYOUT)
 	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/layout.png -r layout/render.py
 
 # ----------------------------------------------------------------- use
-demo: cosim
+demo: cosim layout
 	signoff sim $(CONFIG) convert --corner typical
 
 pytest:
