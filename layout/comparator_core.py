@@ -13,7 +13,6 @@ below the lower channel, and metal 3 and 4 straps between them.
 """
 import argparse
 import os
-import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -130,8 +129,6 @@ class Unit:
 class Segment:
     resistor: str
     length: float
-    top: str = ""           # nets at the ends, filled in by chaining
-    bottom: str = ""
     x: float = 0.0
 
 
@@ -302,7 +299,6 @@ class Pin:
     net: str
     x: float
     y: float               # where the stub leaves the device
-    side: str              # "below" or "above" the channel
 
 
 @dataclass
@@ -380,13 +376,13 @@ class Layout:
             for stripe, net in ((geometry.left, unit.drain), (geometry.right, unit.source)):
                 centre = origin + (stripe[0][0] + stripe[1][0]) / 2
                 if unit.flipped:
-                    self.pins_down.append(Pin(net, centre, stripe[0][1], "above"))
+                    self.pins_down.append(Pin(net, centre, stripe[0][1]))
                 else:
-                    self.pins_up.append(Pin(net, centre, stripe[1][1], "below"))
+                    self.pins_up.append(Pin(net, centre, stripe[1][1]))
             if unit.flipped:
-                self.pins_up.append(Pin(unit.gate, gate_x, pad[1][1], "below"))
+                self.pins_up.append(Pin(unit.gate, gate_x, pad[1][1]))
             else:
-                self.pins_down.append(Pin(unit.gate, gate_x, pad[0][1], "above"))
+                self.pins_down.append(Pin(unit.gate, gate_x, pad[0][1]))
             self.row_top = max(self.row_top, geometry.extent[3])
             self.row_bottom = min(self.row_bottom, geometry.extent[1])
             x = origin + geometry.extent[2] + UNIT_GAP
@@ -410,7 +406,7 @@ class Layout:
         for step in (-0.5, 0.5):
             centred(self.top, MCON, centre, middle + step * 0.48, 0.17, 0.17)
         centred(self.top, MET1, centre, middle, 0.29, 0.17 + 0.48 + 0.12)
-        self.pins_up.append(Pin(unit.drain, centre, middle + (0.17 + 0.48 + 0.12) / 2, "below"))
+        self.pins_up.append(Pin(unit.drain, centre, middle + (0.17 + 0.48 + 0.12) / 2))
         self.last_tap = x
         return x + 0.66 + UNIT_GAP
 
@@ -519,7 +515,7 @@ class Layout:
         floating = {capacitor.nodes[0] for capacitor in self.capacitors if capacitor.nodes[1] != "VSS"}
         occupied = []                                  # per track: (low, high, floating)
 
-        def clear(number, low, high, wide):
+        def clear(number, low, high):
             if number < 0:
                 return True
             if number >= len(occupied):
@@ -536,8 +532,8 @@ class Layout:
             low, high = spans[net]
             wide = net in floating
             number = 0
-            while not (clear(number, low, high, wide) and not guarded(number, low, high)
-                       and (not wide or (clear(number - 1, low, high, wide) and clear(number + 1, low, high, wide)))):
+            while not (clear(number, low, high) and not guarded(number, low, high)
+                       and (not wide or (clear(number - 1, low, high) and clear(number + 1, low, high)))):
                 number += 1
             while len(occupied) <= number:
                 occupied.append([])
