@@ -79,7 +79,7 @@ def main():
         if trial.trim == result.trim:
             readings += zip(trial.charges_e, trial.codes)
     readings = transfer.checked_readings(*zip(*readings))
-    start = {code: transfer.bracket(readings, code) for code in (transfer.FIRST, transfer.LAST)}
+    start = {code: transfer.bracket(readings, code, SCATTER_E) for code in (transfer.FIRST, transfer.LAST)}
     found = transfer.search(lambda charges: column.read(result.trim, charges), start,
                             resolution_e=RESOLUTION_E, points=POINTS, scatter_e=SCATTER_E)
     first, last = found[transfer.FIRST], found[transfer.LAST]
