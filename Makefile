@@ -66,7 +66,7 @@ CORNERS := typical slow_cold fast_hot
 
 sweep: cosim layout
 	for corner in $(CORNERS); do \
-	  signoff sim benches/sweep.toml sweep --corner $$corner --out build/sweep/$$corner || exit 1; \
+	  signoff sim benches/sweep.toml sweep --corner $$corner --out $(BUILD)/sweep/$$corner || exit 1; \
 	done
 
 # ----------------------------------------------------------------- generated tables
