@@ -8,20 +8,27 @@ BUILD   := build
 JOBS    ?= 2
 COSIM   := $(BUILD)/sar_cosim.so
 RTL     := rtl/sar_cosim.sv rtl/sar.sv
+TIMING  := $(BUILD)/row_timing.sp
 LAYOUT  := $(BUILD)/layout/comparator_core.gds
 
-.PHONY: all cosim layout layout-png demo test pytest signoff sweep tables crossings clean
+.PHONY: all timing cosim layout layout-png demo test pytest signoff sweep tables crossings clean
 
-all: cosim layout
+all: timing cosim layout
+
+# ----------------------------------------------------------------- row timing for the decks
+timing: $(TIMING)
+
+$(TIMING): rtl/row_timing.svh benches/row_timing.py
+	$(PYTHON) benches/row_timing.py $@
 
 # ----------------------------------------------------------------- logic for d_cosim
 # vlnggen names its library after the first .v file it sees, so with .sv
 # sources it writes ".so"; the copy gives it a proper name.
 cosim: $(COSIM)
 
-$(COSIM): $(RTL)
+$(COSIM): $(RTL) rtl/row_timing.svh
 	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
-	cd $(BUILD)/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
+	cd $(BUILD)/cosim && ngspice vlnggen +incdir+../../rtl $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
 	  || { tail -20 vlnggen.log; exit 1; }
 	test -f $(BUILD)/cosim/.so || { tail -20 $(BUILD)/cosim/vlnggen.log; exit 1; }
 	cp $(BUILD)/cosim/.so $@
@@ -36,16 +43,16 @@ layout-png: $(LAYOUT)
 	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/layout.png -r layout/render.py
 
 # ----------------------------------------------------------------- use
-demo: cosim layout
+demo: timing cosim layout
 	signoff sim $(CONFIG) convert --corner typical
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout
+signoff: timing cosim layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: cosim layout pytest signoff
+test: timing cosim layout pytest signoff
 
 # ----------------------------------------------------------------- crossing corners
 # Each block's shortest bench beyond the three corners, outside CI. The
@@ -55,7 +62,7 @@ CROSSING_BENCHES := pixel_loop dark front_gain sh_loop resolve excursion ladder 
 
 # A missed row still leaves its figure in the table, so the run's status
 # is not fatal here.
-crossings: cosim layout
+crossings: timing cosim layout
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
 	  --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
 	$(PYTHON) doc/crossings.py $(BUILD)/crossings/spec doc/crossings.rst
@@ -64,7 +71,7 @@ crossings: cosim layout
 # About 40 minutes of one thread a corner. The tables land in doc/transfer/.
 CORNERS := typical slow_cold fast_hot
 
-sweep: cosim layout
+sweep: timing cosim layout
 	for corner in $(CORNERS); do \
 	  signoff sim benches/sweep.toml sweep --corner $$corner --out $(BUILD)/sweep/$$corner || exit 1; \
 	done

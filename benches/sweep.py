@@ -14,7 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dulsar import simulate, tester, transfer  # noqa: E402
+from benches import simulate  # noqa: E402
+from dulsar import tester, transfer  # noqa: E402
 
 STEP_E = 10.0
 TOP_E = 1600.0

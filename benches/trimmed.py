@@ -17,7 +17,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dulsar import simulate, tester, transfer  # noqa: E402
+from benches import simulate  # noqa: E402
+from dulsar import tester, transfer  # noqa: E402
 
 CENTRES_E = [transfer.LSB_E * (code + 0.5) for code in range(transfer.CODES)]
 WINDOW_E = 30.0

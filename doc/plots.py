@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dulsar.simulate import parse_figures, require  # noqa: E402
+from benches.simulate import parse_figures, require  # noqa: E402
 
 RUN = ROOT / "build/signoff/dulsar/spec"
 CORNERS = ("typical", "slow_cold", "fast_hot")

@@ -29,8 +29,10 @@ module sar (
     output logic       valid
 );
 
+  `include "row_timing.svh"
+
   // ------------------------------------------------------------- cycle count
-  localparam logic [3:0] LAST = 4'd15;
+  localparam logic [3:0] LAST = 4'(ROW_CYCLES - 1);
 
   logic [3:0] cycle;
   logic       running;
@@ -69,14 +71,14 @@ module sar (
       rel2   <= 1'b0;
       trim_q <= 4'd8;
     end else begin
-      sel   <= next_running && in_range(next_cycle, 4'd0, 4'd5);
-      rst   <= next_running && next_cycle == 4'd2;
-      clamp <= next_running && in_range(next_cycle, 4'd2, 4'd4);
-      az_sh <= next_running && in_range(next_cycle, 4'd0, 4'd1);
-      xfer  <= next_running && in_range(next_cycle, 4'd2, 4'd3);
-      hold  <= next_running && in_range(next_cycle, 4'd4, 4'd15);
-      rel0  <= next_running && in_range(next_cycle, 4'd4, 4'd9);
-      rel2  <= next_running && in_range(next_cycle, 4'd5, 4'd9);
+      sel   <= next_running && in_range(next_cycle, SEL_FIRST, SEL_LAST);
+      rst   <= next_running && next_cycle == RST_CYCLE;
+      clamp <= next_running && in_range(next_cycle, CLAMP_FIRST, CLAMP_LAST);
+      az_sh <= next_running && in_range(next_cycle, AZ_SH_FIRST, AZ_SH_LAST);
+      xfer  <= next_running && in_range(next_cycle, XFER_FIRST, XFER_LAST);
+      hold  <= next_running && in_range(next_cycle, HOLD_FIRST, HOLD_LAST);
+      rel0  <= next_running && in_range(next_cycle, RELEASE_FIRST, RELEASE_LAST);
+      rel2  <= next_running && in_range(next_cycle, RELEASE2_FIRST, RELEASE_LAST);
       if (next_cycle == 4'd0) trim_q <= trim;
     end
   end
@@ -89,18 +91,18 @@ module sar (
       rel1 <= 1'b0;
       az   <= 1'b1;
     end else begin
-      rel1 <= running && in_range(cycle, 4'd4, 4'd9);
-      az   <= !(running && in_range(cycle, 4'd5, 4'd9));
+      rel1 <= running && in_range(cycle, RELEASE_FIRST, RELEASE_LAST);
+      az   <= !(running && in_range(cycle, RELEASE2_FIRST, RELEASE_LAST));
     end
   end
 
   // ------------------------------------------------------------- latch strobe
-  // Strobe on the low half of cycles 6 to 9. The enable is held in a latch
+  // Strobe on the low half of the search cycles. The enable is held in a latch
   // that is open while the clock is high, so the strobe cannot glitch.
   logic strobe_window;
   logic strobe_enable;
 
-  assign strobe_window = running && in_range(cycle, 4'd6, 4'd9);
+  assign strobe_window = running && in_range(cycle, SEARCH_FIRST, SEARCH_LAST);
 
   always_latch begin
     if (clk) strobe_enable = strobe_window;
@@ -119,10 +121,10 @@ module sar (
       valid <= 1'b0;
     end else begin
       valid <= 1'b0;
-      if (running && cycle == 4'd4) begin
+      if (running && cycle == HOLD_FIRST) begin
         code  <= 4'b1000;
         trial <= 4'b1000;
-      end else if (running && in_range(cycle, 4'd6, 4'd9)) begin
+      end else if (running && in_range(cycle, SEARCH_FIRST, SEARCH_LAST)) begin
         if (trial == 4'b0001) begin
           dout  <= cmp ? code : code & ~trial;
           valid <= 1'b1;

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from dulsar import simulate, tester
+from benches import simulate
+from dulsar import tester
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"

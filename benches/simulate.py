@@ -7,18 +7,19 @@ import re
 import subprocess
 from pathlib import Path
 
+from benches import row_timing
 from dulsar import tester
 
 # ----------------------------------------------------------------- row timing
-# Rows follow benches/fixture.sp: the first row starts at 150 ns, a row is
-# 1.6 us, DOUT is read 1060 ns into the row after the one that injected. The
-# first row only brings the pixel from its power-up state to its reset level.
-FIRST_ROW_NS = 150
-ROW_NS = 1600
-INJECT_NS = 1000
-RETURN_NS = 240
-READ_NS = 1060
-HOLD_NS = 540
+# The first row only brings the pixel from its power-up state to its reset
+# level. The calibration step of Cinj is made in the row after it.
+TIMING = row_timing.read()
+FIRST_ROW_NS = TIMING["FIRST_ROW_NS"]
+ROW_NS = TIMING["ROW_NS"]
+INJECT_NS = TIMING["INJECT_NS"]
+RETURN_NS = TIMING["RETURN_NS"]
+READ_NS = TIMING["READ_NS"]
+HOLD_NS = TIMING["HOLD_NS"]
 EDGE_NS = 10
 SETTLE_ROWS = 1
 CALIBRATION_ROW = SETTLE_ROWS
