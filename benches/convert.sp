@@ -7,40 +7,46 @@ dulsar convert: sixteen code-centre charges through the whole column
 .include "$ROOT/benches/fixture.sp"
 
 * ----------------------------------------------------------------- injection
-* Row r starts at 150 ns + r * 1.6 us. Rows 0 and 1 bring the pixel from its
-* power-up state to its reset level, row 2 converts zero charge and row k + 3
-* converts (k + 0.5) * 100 e-. Each step is taken back while RST is high. The
-* charge is Cinj times the step, with the kit's typical 1 x 1 um MIM
-* capacitance (the trimmed bench measures Cinj).
+* Rows 0 and 1 bring the pixel from its power-up state to its reset level,
+* row 2 converts zero charge and row k + 3 converts (k + 0.5) * 100 e-. Each
+* step is taken back while RST is high. The charge is Cinj times the step,
+* with the kit's typical 1 x 1 um MIM capacitance (the trimmed bench
+* measures Cinj).
 .param qe=1.602177e-19 cinj=2.645f vinj0=1.0
+.func inject(row) {(first_row_ns + row * row_ns + inject_ns) * 1e-9}
+.func release(row) {(first_row_ns + (row + 1) * row_ns + return_ns) * 1e-9}
+.func level(electrons) {vinj0 - electrons * qe / cinj}
 Vinj_src vinj_src 0 pwl(
 + 0 {vinj0}
-+ 4350n {vinj0} 4360n {vinj0-50*qe/cinj} 5190n {vinj0-50*qe/cinj} 5210n {vinj0}
-+ 5950n {vinj0} 5960n {vinj0-150*qe/cinj} 6790n {vinj0-150*qe/cinj} 6810n {vinj0}
-+ 7550n {vinj0} 7560n {vinj0-250*qe/cinj} 8390n {vinj0-250*qe/cinj} 8410n {vinj0}
-+ 9150n {vinj0} 9160n {vinj0-350*qe/cinj} 9990n {vinj0-350*qe/cinj} 10010n {vinj0}
-+ 10750n {vinj0} 10760n {vinj0-450*qe/cinj} 11590n {vinj0-450*qe/cinj} 11610n {vinj0}
-+ 12350n {vinj0} 12360n {vinj0-550*qe/cinj} 13190n {vinj0-550*qe/cinj} 13210n {vinj0}
-+ 13950n {vinj0} 13960n {vinj0-650*qe/cinj} 14790n {vinj0-650*qe/cinj} 14810n {vinj0}
-+ 15550n {vinj0} 15560n {vinj0-750*qe/cinj} 16390n {vinj0-750*qe/cinj} 16410n {vinj0}
-+ 17150n {vinj0} 17160n {vinj0-850*qe/cinj} 17990n {vinj0-850*qe/cinj} 18010n {vinj0}
-+ 18750n {vinj0} 18760n {vinj0-950*qe/cinj} 19590n {vinj0-950*qe/cinj} 19610n {vinj0}
-+ 20350n {vinj0} 20360n {vinj0-1050*qe/cinj} 21190n {vinj0-1050*qe/cinj} 21210n {vinj0}
-+ 21950n {vinj0} 21960n {vinj0-1150*qe/cinj} 22790n {vinj0-1150*qe/cinj} 22810n {vinj0}
-+ 23550n {vinj0} 23560n {vinj0-1250*qe/cinj} 24390n {vinj0-1250*qe/cinj} 24410n {vinj0}
-+ 25150n {vinj0} 25160n {vinj0-1350*qe/cinj} 25990n {vinj0-1350*qe/cinj} 26010n {vinj0}
-+ 26750n {vinj0} 26760n {vinj0-1450*qe/cinj} 27590n {vinj0-1450*qe/cinj} 27610n {vinj0}
-+ 28350n {vinj0} 28360n {vinj0-1550*qe/cinj} 29190n {vinj0-1550*qe/cinj} 29210n {vinj0})
++ {inject(2)} {vinj0} {inject(2) + 10e-9} {level(50)} {release(2)} {level(50)} {release(2) + 20e-9} {vinj0}
++ {inject(3)} {vinj0} {inject(3) + 10e-9} {level(150)} {release(3)} {level(150)} {release(3) + 20e-9} {vinj0}
++ {inject(4)} {vinj0} {inject(4) + 10e-9} {level(250)} {release(4)} {level(250)} {release(4) + 20e-9} {vinj0}
++ {inject(5)} {vinj0} {inject(5) + 10e-9} {level(350)} {release(5)} {level(350)} {release(5) + 20e-9} {vinj0}
++ {inject(6)} {vinj0} {inject(6) + 10e-9} {level(450)} {release(6)} {level(450)} {release(6) + 20e-9} {vinj0}
++ {inject(7)} {vinj0} {inject(7) + 10e-9} {level(550)} {release(7)} {level(550)} {release(7) + 20e-9} {vinj0}
++ {inject(8)} {vinj0} {inject(8) + 10e-9} {level(650)} {release(8)} {level(650)} {release(8) + 20e-9} {vinj0}
++ {inject(9)} {vinj0} {inject(9) + 10e-9} {level(750)} {release(9)} {level(750)} {release(9) + 20e-9} {vinj0}
++ {inject(10)} {vinj0} {inject(10) + 10e-9} {level(850)} {release(10)} {level(850)} {release(10) + 20e-9} {vinj0}
++ {inject(11)} {vinj0} {inject(11) + 10e-9} {level(950)} {release(11)} {level(950)} {release(11) + 20e-9} {vinj0}
++ {inject(12)} {vinj0} {inject(12) + 10e-9} {level(1050)} {release(12)} {level(1050)} {release(12) + 20e-9} {vinj0}
++ {inject(13)} {vinj0} {inject(13) + 10e-9} {level(1150)} {release(13)} {level(1150)} {release(13) + 20e-9} {vinj0}
++ {inject(14)} {vinj0} {inject(14) + 10e-9} {level(1250)} {release(14)} {level(1250)} {release(14) + 20e-9} {vinj0}
++ {inject(15)} {vinj0} {inject(15) + 10e-9} {level(1350)} {release(15)} {level(1350)} {release(15) + 20e-9} {vinj0}
++ {inject(16)} {vinj0} {inject(16) + 10e-9} {level(1450)} {release(16)} {level(1450)} {release(16) + 20e-9} {vinj0}
++ {inject(17)} {vinj0} {inject(17) + 10e-9} {level(1550)} {release(17)} {level(1550)} {release(17) + 20e-9} {vinj0})
 Rinj vinj_src vinj 1k
+.csparam first_row_ns={first_row_ns} row_ns={row_ns} read_ns={read_ns} hold_ns={hold_ns}
 
 .control
 set num_threads=1
 save v(valid) v(dout3) v(dout2) v(dout1) v(dout0) v(xcol.vsh) v(vz) v(vdd)
 + v(vz_src) v(vcl_src) v(vcmp_src) v(vcml_src) v(vfs_src)
 + i(vdd) i(vz) i(vcl) i(vcmp) i(vcml) i(vfs)
-tran 0.5n 30.1u 0 2n
+let stop = (first_row_ns + 18 * row_ns + read_ns + 40) * 1e-9
+tran 0.5n $&stop 0 2n
 rusage time
-echo "simulated_us = 30.1"
+let simulated = stop * 1e6
+echo "simulated_us = $&simulated"
 meas tran supply find v(vdd) at=1u
 
 * ----------------------------------------------------------------- logic
@@ -60,7 +66,7 @@ let wrong = 0
 let missing = 0
 let k = 0
 while k < 16
-  let at = 150n + (k + 3) * 1.6u + 1060n
+  let at = (first_row_ns + (k + 3) * row_ns + read_ns) * 1e-9
   let bit3 = -1
   let bit2 = -1
   let bit1 = -1
@@ -87,12 +93,12 @@ echo "codes_wrong = $&wrong"
 
 * ----------------------------------------------------------------- gain chain
 * VSH is read in hold, before the first decision
-let at = 150n + 2 * 1.6u + 540n
+let at = (first_row_ns + 2 * row_ns + hold_ns) * 1e-9
 meas tran vsh_zero find v(xcol.vsh) at=$&at
 meas tran vz_pin find v(vz) at=$&at
-let at = 150n + 3 * 1.6u + 540n
+let at = (first_row_ns + 3 * row_ns + hold_ns) * 1e-9
 meas tran vsh_first find v(xcol.vsh) at=$&at
-let at = 150n + 18 * 1.6u + 540n
+let at = (first_row_ns + 18 * row_ns + hold_ns) * 1e-9
 meas tran vsh_last find v(xcol.vsh) at=$&at
 let lsb = (vsh_last - vsh_first) / 15 * 1000
 let zero = (vsh_zero - vz_pin) * 1000
@@ -102,7 +108,9 @@ echo "vsh_zero_mv = $&zero"
 * ----------------------------------------------------------------- power
 * Power delivered by the supply, the bias source and the reference pins
 let delivered = -(v(vdd) * i(vdd) + v(vz_src) * i(vz) + v(vcl_src) * i(vcl) + v(vcmp_src) * i(vcmp) + v(vcml_src) * i(vcml) + v(vfs_src) * i(vfs))
-meas tran pavg avg delivered from=3350n to=28950n
+let from = (first_row_ns + 2 * row_ns) * 1e-9
+let to = (first_row_ns + 18 * row_ns) * 1e-9
+meas tran pavg avg delivered from=$&from to=$&to
 let power = pavg * 1e6
 echo "power_uw = $&power"
 .endc

@@ -10,16 +10,8 @@ dulsar core_gain: preamplifier gain of the comparator core after auto-zero
 .param step = 0.002
 
 * ---------------------------------------------------------------- supplies and references
-Vdd       vdd      0    {vdd}
-Ibias     vdd      bcmp 2u
-Rbias     vdd      bcmp 10Meg
-Xdiode    bcmp     bcmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vcmp      vcmp_ref 0    1.2
-Rcmp      vcmp_ref vcmp 1k
-Ccmp      vcmp     0    10p
-Vcml      vcml_ref 0    1.3
-Rcml      vcml_ref vcml 1k
-Ccml      vcml     0    10p
+.include "$ROOT/benches/pins.sp"
+Xdiode    ibias    ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- controls, the logic's row timing
 * Clamps release at 400, 450 and 500 ns, AZ falls at 550 ns, the latch stays
@@ -47,7 +39,7 @@ Rtap      tap      inn  60k
 Ctap      inn      0    20f
 
 * ---------------------------------------------------------------- core and its load
-Xdut  vdd 0 inp inn vcmp vcml az az_b rel0 rel1 rel2 latch bcmp decision_p decision_n comparator_core
+Xdut  vdd 0 inp inn vcmp vcml az az_b rel0 rel1 rel2 latch ibias decision_p decision_n comparator_core
 Xload vdd 0 decision_p decision_n az cmp comparator_logic
 
 .control

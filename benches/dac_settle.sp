@@ -5,16 +5,9 @@ dac_settle: tap tree and ladder settling into the comparator input
 .option num_threads=1
 
 * ---------------------------------------------------------------- supplies
-Vdd       vdd       0         {vdd}
+.include "$ROOT/benches/pins.sp"
 
 * ---------------------------------------------------------------- references
-Vz        vz_source 0         0.25
-Rz        vz_source vz        1k
-Cz        vz        0         10p
-.include "$ROOT/benches/references.sp"
-Vfs       vfs_source 0        {vref_fs}
-Rfs       vfs_source vfs      1k
-Cfs       vfs       0         10p
 
 * ---------------------------------------------------------------- trim
 * Trim 15 puts the top taps where the NMOS switches are weakest, and trim 0

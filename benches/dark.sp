@@ -11,16 +11,7 @@ pixel dark drift over one frame
 .include blocks/sample_hold.sp
 
 * ---------------------------------------------------------------- supplies and references
-Vdd      VDD 0 {vdd}
-Vss      VSS 0 0
-Ibias    VDD IBIAS 2u
-Rbias    VDD IBIAS 10meg
-Vz_src   vz_src 0 0.25
-Rz       vz_src VZ 1k
-Cz       VZ 0 10p
-Vcl_src  vcl_src 0 0.30
-Rcl      vcl_src VCLAMP 1k
-Ccl      VCLAMP 0 10p
+.include "$ROOT/benches/pins.sp"
 
 * ---------------------------------------------------------------- controls
 * Reset off at 1 us, clamp and select off 200 and 300 ns later as in a row. The

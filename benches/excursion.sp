@@ -3,27 +3,12 @@ dulsar excursion: comparator storage nodes over whole conversions
 * excursion.sp    storage node swing over SAR conversions
 * ============================================================================
 .include "$ROOT/blocks/comparator.sp"
-.include "$ROOT/benches/references.sp"
+.include "$ROOT/benches/pins.sp"
 .option num_threads=1
 .option reltol=1e-4
 
 * ---------------------------------------------------------------- supplies and references
-Vdd       vdd      0   {vdd}
-Ibias     vdd      bcmp 2u
-Rbias     vdd      bcmp 10Meg
-Xdiode    bcmp     bcmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vcmp      vcmp_ref 0   1.2
-Rcmp      vcmp_ref vcmp 1k
-Ccmp      vcmp     0   10p
-Vcml      vcml_ref 0   1.3
-Rcml      vcml_ref vcml 1k
-Ccml      vcml     0   10p
-Vz        vz_ref   0   0.25
-Rz        vz_ref   vz  1k
-Cz        vz       0   10p
-Vfs       vfs_ref  0   {vref_fs}
-Rfs       vfs_ref  vfs 1k
-Cfs       vfs      0   10p
+Xdiode    ibias    ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- clock, reset, trim 8
 Vclk      clk_src   0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
@@ -88,7 +73,7 @@ Xi_t3     l_trim3 0 0 vdd vdd trimq3_b  sky130_fd_sc_hd__inv_2
 * ---------------------------------------------------------------- DAC, comparator and wire loads
 Xdac      0 vz vfs code3 code2 code1 code0 code3_b code2_b code1_b code0_b
 +         trimq3 trimq2 trimq1 trimq0 trimq3_b trimq2_b trimq1_b trimq0_b vdac dac
-Xdut      vdd 0 vsh vdac vcmp vcml cmp az rel0 rel1 rel2 latch bcmp az_b comparator
+Xdut      vdd 0 vsh vdac vcmp vcml cmp az rel0 rel1 rel2 latch ibias az_b comparator
 Cw_vsh    vsh  0 10f
 Cw_dac    vdac 0 10f
 

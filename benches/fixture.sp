@@ -1,5 +1,5 @@
 * ============================================================================
-* fixture.sp    column with its references, clock and trim pins
+* fixture.sp    column with its pins, clock and trim
 * ============================================================================
 * The deck that includes this sets trim and drives VINJ itself.
 * KLU runs the column about twice as fast as the default solver here. It
@@ -15,38 +15,15 @@
 .include "$ROOT/blocks/comparator.sp"
 .include "$ROOT/blocks/column.sp"
 
-* ----------------------------------------------------------------- supply
-Vdd  vdd 0 {vdd}
-
-* ----------------------------------------------------------------- references
-.param vref_cmp=1.2 vref_cml=1.3
-.include "$ROOT/benches/references.sp"
-* Reference buffers of the chip: 1 kOhm output with 10 pF at the pin
-Vz    vz_src    0 0.25
-Rz    vz_src    vz    1k
-Cz    vz        0     10p
-Vcl   vcl_src   0 0.30
-Rcl   vcl_src   vclamp 1k
-Ccl   vclamp    0     10p
-Vcmp  vcmp_src  0 {vref_cmp}
-Rcmp  vcmp_src  vcmp  1k
-Ccmp  vcmp      0     10p
-Vcml  vcml_src  0 {vref_cml}
-Rcml  vcml_src  vcml  1k
-Ccml  vcml      0     10p
-Vfs   vfs_src   0 {vref_fs}
-Rfs   vfs_src   vfs   1k
-Cfs   vfs       0     10p
-
-* ----------------------------------------------------------------- bias current
-Ibias vdd ibias 2u
-Rbias vdd ibias 10meg
+* ----------------------------------------------------------------- pins and row timing
+.include "$ROOT/benches/pins.sp"
+.include "$ROOT/build/row_timing.sp"
 
 * ----------------------------------------------------------------- clock and control
-* 10 MHz, 1 ns edges, rising edges at 50 ns + n * 100 ns, 50 Ohm source
-Vclk   clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* 10 MHz, 1 ns edges, 50 Ohm source
+Vclk   clk_src 0 pulse(0 {vdd} {first_edge_ns*1e-9} 1n 1n {clock_ns*0.5e-9-1e-9} {clock_ns*1e-9})
 Rclk   clk_src clk 50
-Vrstn  rstn_src 0 pwl(0 0 120n 0 121n {vdd})
+Vrstn  rstn_src 0 pwl(0 0 {reset_release_ns*1e-9} 0 {reset_release_ns*1e-9+1e-9} {vdd})
 Rrstn  rstn_src rst_n 50
 Vstart start_src 0 {vdd}
 Rstart start_src start 50

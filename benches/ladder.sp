@@ -8,16 +8,9 @@ ladder: dac tap voltages and DNL over every trim code (DC operating points)
 .option reltol=1e-6 vntol=1e-9
 
 * ---------------------------------------------------------------- supplies
-Vdd       vdd       0         {vdd}
+.include "$ROOT/benches/pins.sp"
 
 * ---------------------------------------------------------------- references
-Vz        vz_source 0         0.25
-Rz        vz_source vz        1k
-Cz        vz        0         10p
-.include "$ROOT/benches/references.sp"
-Vfs       vfs_source 0        {vref_fs}
-Rfs       vfs_source vfs      1k
-Cfs       vfs       0         10p
 
 * ---------------------------------------------------------------- code and trim
 * The two sweep sources carry the code numbers. Each bit is split off to a

@@ -11,22 +11,7 @@ front-end transfer over the conversion range
 .include blocks/comparator.sp
 
 * ---------------------------------------------------------------- supplies and references
-Vdd      VDD 0 {vdd}
-Vss      VSS 0 0
-Ibias    VDD IBIAS 2u
-Rbias    VDD IBIAS 10meg
-Vz_src   vz_src 0 0.25
-Rz       vz_src VZ 1k
-Cz       VZ 0 10p
-Vcl_src  vcl_src 0 0.30
-Rcl      vcl_src VCLAMP 1k
-Ccl      VCLAMP 0 10p
-Vcm_src  vcm_src 0 1.2
-Rcm      vcm_src VCMP 1k
-Ccm      VCMP 0 10p
-Vml_src  vml_src 0 1.3
-Rml      vml_src VCML 1k
-Cml      VCML 0 10p
+.include "$ROOT/benches/pins.sp"
 Vdac_src vdac_src 0 0.25
 Rdac     vdac_src VDAC 60k
 Cw_dac   VDAC 0 10f

@@ -13,16 +13,7 @@ pixel and S/H noise estimate
 .include blocks/sample_hold.sp
 
 * ---------------------------------------------------------------- supplies and references
-Vdd      VDD 0 {vdd}
-Vss      VSS 0 0
-Ibias    VDD IBIAS 2u
-Rbias    VDD IBIAS 10meg
-Vz_src   vz_src 0 0.25
-Rz       vz_src VZ 1k
-Cz       VZ 0 10p
-Vcl_src  vcl_src 0 0.30
-Rcl      vcl_src VCLAMP 1k
-Ccl      VCLAMP 0 10p
+.include "$ROOT/benches/pins.sp"
 Vinj_src vinj_src 0 1.0
 Rinj     vinj_src VINJ 1k
 

@@ -3,7 +3,7 @@
 * resolve.sp    comparator decision time after an opposite bit
 * ============================================================================
 .include "$ROOT/blocks/comparator.sp"
-.include "$ROOT/benches/references.sp"
+.include "$ROOT/benches/pins.sp"
 .option num_threads=1
 .option reltol=1e-4
 .param overdrive = 0.006
@@ -11,22 +11,7 @@
 .param level = 0.45
 
 * ---------------------------------------------------------------- supplies and references
-Vdd       vdd      0   {vdd}
-Ibias     vdd      bcmp 2u
-Rbias     vdd      bcmp 10Meg
-Xdiode    bcmp     bcmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vcmp      vcmp_ref 0   1.2
-Rcmp      vcmp_ref vcmp 1k
-Ccmp      vcmp     0   10p
-Vcml      vcml_ref 0   1.3
-Rcml      vcml_ref vcml 1k
-Ccml      vcml     0   10p
-Vz        vz_ref   0   0.25
-Rz        vz_ref   vz  1k
-Cz        vz       0   10p
-Vfs       vfs_ref  0   {vref_fs}
-Rfs       vfs_ref  vfs 1k
-Cfs       vfs      0   10p
+Xdiode    ibias    ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- controls through kit buffers
 * The SAR logic's row timing: the clamps release at 400, 450 and 500 ns and AZ
@@ -105,7 +90,7 @@ Rsignal   held     inp 2k
 Csignal   inp      0   100f
 
 * ---------------------------------------------------------------- comparator and its load
-Xdut vdd 0 inp inn vcmp vcml cmp az rel0 rel1 rel2 latch bcmp az_b comparator
+Xdut vdd 0 inp inn vcmp vcml cmp az rel0 rel1 rel2 latch ibias az_b comparator
 Xload cmp 0 0 vdd vdd cmp_b sky130_fd_sc_hd__inv_2
 
 .control

@@ -7,21 +7,7 @@ S/H OTA loop gain
 .param az_sh=1 xfer=0 hold=0 az=1 release=0
 
 * ---------------------------------------------------------------- supplies and references
-Vdd      VDD 0 {vdd}
-Ibias    VDD IBIAS 2u
-Rbias    VDD IBIAS 10meg
-Vz_src   vz_src 0 0.25
-Rz       vz_src VZ 1k
-Cz       VZ 0 10p
-Vcl_src  vcl_src 0 0.30
-Rcl      vcl_src VCLAMP 1k
-Ccl      VCLAMP 0 10p
-Vcm_src  vcm_src 0 1.2
-Rcm      vcm_src VCMP 1k
-Ccm      VCMP 0 10p
-Vml_src  vml_src 0 1.3
-Rml      vml_src VCML 1k
-Cml      VCML 0 10p
+.include "$ROOT/benches/pins.sp"
 Vdac_src vdac_src 0 0.40
 Rdac     vdac_src VDAC 60k
 Cdac     VDAC 0 10f
@@ -40,7 +26,6 @@ Xd_az    l_az      VSS VSS VDD VDD AZ      sky130_fd_sc_hd__buf_2
 Xi_az    l_az      VSS VSS VDD VDD AZ_B    sky130_fd_sc_hd__inv_2
 Xd_rel   l_release VSS VSS VDD VDD RELEASE sky130_fd_sc_hd__buf_2
 Xd_latch l_latch   VSS VSS VDD VDD LATCH   sky130_fd_sc_hd__buf_2
-Vss      VSS 0 0
 
 * ---------------------------------------------------------------- bias and comparator load
 Xbias    VDD VSS IBIAS BPIX BOTA BCMP bias

@@ -8,16 +8,8 @@ dulsar stored: comparator with a worst-case stage offset stored
 .param level = 0.45
 
 * ---------------------------------------------------------------- supplies and references
-Vdd       vdd      0   {vdd}
-Ibias     vdd      bcmp 2u
-Rbias     vdd      bcmp 10Meg
-Xdiode    bcmp     bcmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vcmp      vcmp_ref 0   1.2
-Rcmp      vcmp_ref vcmp 1k
-Ccmp      vcmp     0   10p
-Vcml      vcml_ref 0   1.3
-Rcml      vcml_ref vcml 1k
-Ccml      vcml     0   10p
+.include "$ROOT/benches/pins.sp"
+Xdiode    ibias    ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- controls through kit buffers
 * The SAR logic's release timing, then strobes at 750 and 850 ns only.
@@ -50,7 +42,7 @@ Xtap      dac      inn 0 sky130_fd_pr__res_high_po w=0.35 l=59 $ 60 kOhm tap tre
 Ctap      inn      0   20f
 
 * ---------------------------------------------------------------- comparator and its load
-Xdut vdd 0 inp inn vcmp vcml cmp az rel0 rel1 rel2 latch bcmp az_b comparator
+Xdut vdd 0 inp inn vcmp vcml cmp az rel0 rel1 rel2 latch ibias az_b comparator
 Xload cmp 0 0 vdd vdd cmp_b sky130_fd_sc_hd__inv_2
 
 .control

@@ -796,3 +796,32 @@ of different lengths and neighbours, so their capacitances differ, and the
 StrongARM's regeneration weighs that difference like an offset.
 
 Fix: none yet. A mirrored wiring of the latch is the remedy.
+
+7 Benches
+=========
+
+7.1 Lag bench on its own reference levels
+-----------------------------------------
+
+While the reference pins moved into one fixture (``benches/pins.sp``), the
+lag bench was found to hold VCML at 1.2 V, where the column and every other
+bench use 1.3 V.
+
+Cause: each deck declared its own pins, and this copy was edited apart from
+the others.
+
+Fix: every deck includes the one pin fixture. The lag at typical went from
+0.056 % to 0.053 % with this and note 7.2 together (lag bench, schematic).
+
+7.2 Latch strobes drifting against the rows
+-------------------------------------------
+
+The lag bench's LATCH waveform was a piecewise-linear source repeated from
+its last point, 1001 ns, so its strobes slid through the 1.6 us rows and it
+was high outside the strobes, the opposite of the logic's LATCH.
+
+Cause: the repeat period of a PWL source is its last time point, which the
+deck did not set to the row.
+
+Fix: the waveform ends at one row and is low outside the four strobes of
+the search cycles, both taken from the row timing.

@@ -8,6 +8,7 @@ import os
 import subprocess
 import sys
 import tempfile
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,11 +16,21 @@ HERE = Path(__file__).resolve().parent
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # ----------------------------------------------------------------- corners
-CORNERS = {
-    "typical":   ("tt", 1.80, 27),
-    "slow_cold": ("ss", 1.62, -40),
-    "fast_hot":  ("ff", 1.98, 85),
-}
+# The corners are the sign-off configuration's own, so the tables and the
+# benches see the same process, supply and temperature.
+LIMITS = HERE.parent / "signoff" / "dulsar.limits.toml"
+
+
+def read_corners(path=LIMITS):
+    corners = {}
+    for corner in tomllib.loads(Path(path).read_text()).get("corner", []):
+        corners[corner["name"]] = (corner["process"], float(corner["vdd"]), float(corner["temp"]))
+    if not corners:
+        raise RuntimeError(f"{path} defines no corners")
+    return corners
+
+
+CORNERS = read_corners()
 LENGTHS = [0.15, 0.3, 0.5, 1.0, 2.0]
 WIDTH = 2.0
 LOADS_FF = [5, 10, 20, 50, 100]
