@@ -11,27 +11,17 @@
 
 .param vinp  = 0.45
 .param range = 0.032
-.param cycle = 100n
 
 * ---------------------------------------------------------------- supplies and references
 .include "$ROOT/benches/pins.sp"
 Xdiode    ibias    ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- controls through kit buffers
-* The SAR logic's row timing: the clamps release at 400, 450 and 500 ns and AZ
-* falls at 550 ns, so every release is stored while both input capacitors
-* still sit on INP. The first decision is latched at 650 ns.
-Vaz       az_in    0 pulse({vdd} 0 550n 1n 1n 10u  20u)
-Vrel0     rel0_in  0 pulse(0 {vdd} 400n 1n 1n 10u  20u)
-Vrel1     rel1_in  0 pulse(0 {vdd} 450n 1n 1n 10u  20u)
-Vrel2     rel2_in  0 pulse(0 {vdd} 500n 1n 1n 10u  20u)
-Vlatch    latch_in 0 pulse(0 {vdd} 650n 1n 1n 49n  {cycle})
-Xbuf_az    az_in    0 0 vdd vdd az    sky130_fd_sc_hd__buf_2
-Xinv_az    az       0 0 vdd vdd az_b  sky130_fd_sc_hd__inv_2
-Xbuf_rel0  rel0_in  0 0 vdd vdd rel0  sky130_fd_sc_hd__buf_2
-Xbuf_rel1  rel1_in  0 0 vdd vdd rel1  sky130_fd_sc_hd__buf_2
-Xbuf_rel2  rel2_in  0 0 vdd vdd rel2  sky130_fd_sc_hd__buf_2
-Xbuf_latch latch_in 0 0 vdd vdd latch sky130_fd_sc_hd__buf_2
+.include "$ROOT/benches/release_controls.sp"
+* Every clamp releases while AZ is still high, so each release is stored
+* while both input capacitors still sit on INP. The first decision is
+* latched on the low half of the first search cycle.
+Vlatch    latch_in 0 pulse(0 {vdd} {strobe_s} 1n 1n 49n {cycle_s})
 
 * ---------------------------------------------------------------- held signal
 Vsignal   held     0   {vinp}
@@ -44,8 +34,8 @@ Csignal   inp      0   100f
 Vstart    start    0   {vinp}
 Rstart    search   start 1e12
 Csearch   search   0   1p
-Vwindow   window   0 pulse(0 1 699n 0.5n 0.5n 1n {cycle})
-Bstep     0 search I = 1p / 1.5n * {range} * pow(0.5, floor((time - 650n) / {cycle}) + 1) * v(window) * (v(cmp_b) < v(vdd) / 2 ? 1 : -1)
+Vwindow   window   0 pulse(0 1 {strobe_s + 49e-9} 0.5n 0.5n 1n {cycle_s})
+Bstep     0 search I = 1p / 1.5n * {range} * pow(0.5, floor((time - {strobe_s}) / {cycle_s}) + 1) * v(window) * (v(cmp_b) < v(vdd) / 2 ? 1 : -1)
 Edac      dac      0   search 0 1
 Xtap      dac      inn 0 sky130_fd_pr__res_high_po w=0.35 l=59 $ 60 kOhm tap tree
 Ctap      inn      0   20f

@@ -14,15 +14,11 @@
 Xdiode    ibias    ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- controls through kit buffers
-* The SAR logic's row timing: the clamps release at 400, 450 and 500 ns and AZ
-* falls at 550 ns. The opposite 4-LSB decisions are strobed at 650 and 850 ns,
-* 50 ns after their code edges, and the 6 mV decisions at the code edges of
-* 700 and 900 ns plus the delay under test. With a delay of 50 ns this is the
+.include "$ROOT/benches/release_controls.sp"
+* The logic's releases, as in the column. The opposite 4-LSB decisions are
+* strobed at 650 and 850 ns, 50 ns after their code edges, and the 6 mV
+* decisions at the code edges of 700 and 900 ns plus the delay under test. With a delay of 50 ns this is the
 * product's own strobe.
-Vaz       az_in    0 pulse({vdd} 0 550n 1n 1n 10u  20u)
-Vrel0     rel0_in  0 pulse(0 {vdd} 400n 1n 1n 10u  20u)
-Vrel1     rel1_in  0 pulse(0 {vdd} 450n 1n 1n 10u  20u)
-Vrel2     rel2_in  0 pulse(0 {vdd} 500n 1n 1n 10u  20u)
 Vlatch    latch_in 0 pwl(0 0
 + 650n 0 651n {vdd} 699n {vdd} 700n 0
 + {700e-9 + delay} 0 {701e-9 + delay} {vdd} {749e-9 + delay} {vdd} {750e-9 + delay} 0
@@ -30,12 +26,6 @@ Vlatch    latch_in 0 pwl(0 0
 + {900e-9 + delay} 0 {901e-9 + delay} {vdd} {949e-9 + delay} {vdd} {950e-9 + delay} 0
 + 1050n 0 1051n {vdd} 1099n {vdd} 1100n 0 1150n 0 1151n {vdd} 1199n {vdd} 1200n 0
 + 1250n 0 1251n {vdd} 1299n {vdd} 1300n 0 1350n 0 1351n {vdd} 1399n {vdd} 1400n 0)
-Xbuf_az    az_in    0 0 vdd vdd az    sky130_fd_sc_hd__buf_2
-Xinv_az    az       0 0 vdd vdd az_b  sky130_fd_sc_hd__inv_2
-Xbuf_rel0  rel0_in  0 0 vdd vdd rel0  sky130_fd_sc_hd__buf_2
-Xbuf_rel1  rel1_in  0 0 vdd vdd rel1  sky130_fd_sc_hd__buf_2
-Xbuf_rel2  rel2_in  0 0 vdd vdd rel2  sky130_fd_sc_hd__buf_2
-Xbuf_latch latch_in 0 0 vdd vdd latch sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- DAC codes on the rising edges
 * Codes 8, 12, 8, 4, 8 from 0, 600, 700, 800 and 900 ns. The 4-LSB bits at 650

@@ -12,18 +12,9 @@ dulsar stored: comparator with a worst-case stage offset stored
 Xdiode    ibias    ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- controls through kit buffers
-* The SAR logic's release timing, then strobes at 750 and 850 ns only.
-Vaz       az_in    0 pulse({vdd} 0 550n 1n 1n 10u  20u)
-Vrel0     rel0_in  0 pulse(0 {vdd} 400n 1n 1n 10u  20u)
-Vrel1     rel1_in  0 pulse(0 {vdd} 450n 1n 1n 10u  20u)
-Vrel2     rel2_in  0 pulse(0 {vdd} 500n 1n 1n 10u  20u)
-Vlatch    latch_in 0 pulse(0 {vdd} 750n 1n 1n 49n  100n)
-Xbuf_az    az_in    0 0 vdd vdd az    sky130_fd_sc_hd__buf_2
-Xinv_az    az       0 0 vdd vdd az_b  sky130_fd_sc_hd__inv_2
-Xbuf_rel0  rel0_in  0 0 vdd vdd rel0  sky130_fd_sc_hd__buf_2
-Xbuf_rel1  rel1_in  0 0 vdd vdd rel1  sky130_fd_sc_hd__buf_2
-Xbuf_rel2  rel2_in  0 0 vdd vdd rel2  sky130_fd_sc_hd__buf_2
-Xbuf_latch latch_in 0 0 vdd vdd latch sky130_fd_sc_hd__buf_2
+.include "$ROOT/benches/release_controls.sp"
+* The logic's releases, then strobes from the second search cycle on
+Vlatch    latch_in 0 pulse(0 {vdd} {strobe_s + cycle_s} 1n 1n 49n {cycle_s})
 
 * ---------------------------------------------------------------- inputs
 * INP holds the level. INN steps so that the input is +1 mV and -1 mV for
