@@ -98,7 +98,9 @@ module sar (
 
   // ------------------------------------------------------------- latch strobe
   // Strobe on the low half of the search cycles. The enable is held in a latch
-  // that is open while the clock is high, so the strobe cannot glitch.
+  // that is open while the clock is high, so the strobe cannot glitch. The
+  // latch has no reset, so RUNNING also gates the strobe: it ends a strobe at
+  // once on reset and keeps the output known before the clock first rises.
   logic strobe_window;
   logic strobe_enable;
 
@@ -108,7 +110,7 @@ module sar (
     if (clk) strobe_enable = strobe_window;
   end
 
-  assign latch = strobe_enable & ~clk;
+  assign latch = strobe_enable & running & ~clk;
 
   // ------------------------------------------------------------- search
   logic [3:0] trial;
