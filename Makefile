@@ -11,7 +11,7 @@ RTL     := rtl/sar_cosim.sv rtl/sar.sv
 TIMING  := $(BUILD)/row_timing.sp
 LAYOUT  := $(BUILD)/layout/comparator_core.gds
 
-.PHONY: all timing cosim layout layout-png demo test pytest signoff sweep tables crossings clean
+.PHONY: all timing cosim layout layout-png logic flow demo test pytest signoff sweep tables crossings clean
 
 all: timing cosim layout
 
@@ -41,6 +41,16 @@ $(LAYOUT): layout/comparator_core.py blocks/comparator_core.sp
 
 layout-png: $(LAYOUT)
 	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/layout.png -r layout/render.py
+
+# ----------------------------------------------------------------- SAR logic
+# The testbench and reset test take seconds, the flow about 5 minutes on
+# two cores. Each writes under the build folder.
+logic:
+	bash benches/sar_bench.sh
+	bash benches/sar_reset.sh
+
+flow:
+	$(PYTHON) benches/sar_flow.py
 
 # ----------------------------------------------------------------- use
 demo: timing cosim layout
