@@ -111,7 +111,7 @@ def figures(work):
         values[f"hold_slack_{corner}_ns"] = corners[(corner, "hold_slack_ns")]
     values["power_uw"] = max(corners[(corner, "power_uw")] for corner in CORNERS)
     values["cells"] = cells
-    values["area_um2"] = area
+    values["area_um2"] = round(area, 1)
     return values
 
 
@@ -143,7 +143,6 @@ def main():
         print(f"sar_flow: {error}", file=sys.stderr)
         return 1
     print(f"flow work folder {work}")
-    print(f"logic cells {values.pop('cells')}, area {values.pop('area_um2'):.1f} um2")
     for name, value in values.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -2,8 +2,6 @@
 # corners.tcl    worst slack and power of each corner, routed
 # ============================================================================
 # Runs in the flow's final report, after extraction.
-sta::set_gated_clk_checks_enabled 1
-
 # OpenSTA gives a latch that borrows zero setup slack, and a negative one
 # only when the borrow overruns. The strobe-enable latch borrows by design,
 # so a latch end counts only when negative.

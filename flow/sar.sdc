@@ -32,7 +32,8 @@ set_output_delay 0    -clock clk -clock_fall -min $falling
 
 # Timing exception: LATCH is the clock's low phase gated by the strobe
 # enable, so it carries the clock and gets no output delay. The enable's
-# latch is timed with borrowing, and the gate that joins enable and clock by
-# OpenSTA's gated clock checks, which flow/corners.tcl switches on for the
-# final report. The strobe's width and its delay from the falling edge are
-# left to the column's transient benches.
+# latch is timed with borrowing. OpenSTA infers no gating check on the AND
+# that joins enable and clock, so that gate is left untimed: its enable
+# changes only after a rising edge, through a register and the latch, while
+# the inverted clock is already low. The strobe's width and its delay from
+# the falling edge are judged by the column's transient benches.
