@@ -825,3 +825,42 @@ deck did not set to the row.
 
 Fix: the waveform ends at one row and is low outside the four strobes of
 the search cycles, both taken from the row timing.
+
+8 Logic
+=======
+
+8.1 Strobe unknown after reset
+------------------------------
+
+The Icarus reset test found LATCH unknown from power-up until the clock
+first rose, and the Verilator testbench found LATCH held high until the
+next rising edge when reset fell during a strobe (8 failures).
+
+Cause: the latch that holds the strobe enable has no reset, and LATCH was
+only the enable and the inverted clock.
+
+Fix: RUNNING, which the reset clears, also gates LATCH. RUNNING changes only
+at a rising edge, while the inverted clock is low and the enable is 0, so the
+gate cannot glitch. The column's convert bench at typical gives the same
+codes, power and LSB with the fixed logic.
+
+8.2 Flow stopped in synthesis
+-----------------------------
+
+The stock flow stopped in Yosys on the first run.
+
+Cause: Yosys's built-in Verilog reader does not take ``return`` in the
+logic's function.
+
+Fix: the flow reads the logic through slang (SYNTH_HDL_FRONTEND = slang).
+
+8.3 Setup slack read as zero
+----------------------------
+
+Both corners first reported a setup slack of exactly 0.000 ns.
+
+Cause: OpenSTA gives the strobe-enable latch, which borrows time by design,
+zero slack by convention.
+
+Fix: the corner report counts a latch end only when its slack is negative,
+and takes the worst of every other path end.
