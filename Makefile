@@ -11,7 +11,7 @@ RTL     := rtl/sar_cosim.sv rtl/sar.sv
 TIMING  := $(BUILD)/row_timing.sp
 LAYOUT  := $(BUILD)/layout/comparator_core.gds
 
-.PHONY: all timing cosim layout layout-png demo test pytest signoff sweep tables crossings clean
+.PHONY: all timing cosim layout layout-png demo test pytest signoff sweep tables crossings doc clean
 
 all: timing cosim layout
 
@@ -75,6 +75,16 @@ sweep: timing cosim layout
 	for corner in $(CORNERS); do \
 	  signoff sim benches/sweep.toml sweep --corner $$corner --out $(BUILD)/sweep/$$corner || exit 1; \
 	done
+
+# ----------------------------------------------------------------- datasheet tables and plots
+# RUN is the folder of a whole sign-off run, with one folder for each
+# configuration, or NAME=FOLDER for each configuration.
+RUN ?= $(BUILD)/signoff
+
+doc:
+	$(PYTHON) doc/interface.py
+	$(PYTHON) doc/results.py $(RUN)
+	$(PYTHON) doc/plots.py $(RUN)
 
 # ----------------------------------------------------------------- generated tables
 tables:

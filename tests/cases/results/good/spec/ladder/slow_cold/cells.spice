@@ -1,0 +1,4 @@
+* The cells of bench ladder
+* dac
+.subckt dac VSS VZ
+.ends
