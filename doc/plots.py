@@ -169,8 +169,8 @@ def transfer(out, folder=TRANSFER):
         charges = [0.0] + [edges[code] for code in range(1, CODES)] + [LSB_E * CODES]
         axes.step(charges, list(range(CODES)) + [CODES - 1], where="post", linewidth=1, label=corner)
         commits += [match.group(1) for note in notes if (match := re.search(r"at commit (\w+)", note))]
-    footer = ("make sweep: signoff sim benches/sweep.toml sweep at each corner, 10 e- steps, commit "
-              + (", ".join(sorted(set(commits))) or "not recorded"))
+    footer = ("doc/plots.py from doc/transfer/*.txt of make sweep (signoff sim benches/sweep.toml sweep, "
+              "10 e- steps, commit " + (", ".join(sorted(set(commits))) or "not recorded") + ")")
     return save(figure, axes, "injected charge (e-)", "DOUT", "Transfer after the tester's trim, "
                 "schematic blocks with extracted core", footer, out)
 
@@ -220,7 +220,7 @@ def dnl_inl(paths, out, footer):
 
 
 def run_footer(run):
-    return f"{run.command}, written {run.date}"
+    return f"doc/plots.py from {run.command}, written {run.date}"
 
 
 def dulsar_run(arguments):
