@@ -136,3 +136,11 @@ def test_phase_edges_from_the_timing_file():
     assert edges["REL0, REL1, REL2"][1] == "600, 700, 1000 ns"
     assert edges["AZ"][2] == "1100 ns"
     assert edges["LATCH"][1] == "1300, 1500, 1700, 1900 ns"
+
+
+def test_whole_run_of_a_drawn_block():
+    run = results.load("comparator", CASES / "results" / "analog")
+    assert run.command == "signoff run signoff/comparator.toml"
+    assert run.sentence().endswith("which ended in SIGNOFF PASS.")
+    (spec,) = results.specs("signoff/comparator.toml")
+    assert results.row_cells(run, spec)[2:] == ["64.389", "91.094", "44.235", "extracted layout", "binding", "met"]
