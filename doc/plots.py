@@ -13,6 +13,7 @@ offset bench's run.log of every sample, in the run of signoff/dulsar.toml.
 """
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -149,8 +150,9 @@ def save(figure, axes, xlabel, ylabel, title, footer, path):
     axes.set_title(title, fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
-    figure.text(0.01, 0.01, footer, fontsize=5.5, color="0.35")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    lines = textwrap.wrap(footer, 120)
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=5.5, color="0.35")
+    figure.tight_layout(rect=(0, 0.025 * (len(lines) + 1), 1, 1))
     figure.savefig(path)
     plt = pyplot()
     plt.close(figure)
@@ -159,7 +161,7 @@ def save(figure, axes, xlabel, ylabel, title, footer, path):
 
 def transfer(out, folder=TRANSFER):
     plt = pyplot()
-    figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=100)
     ideal = [LSB_E * code for code in range(CODES)] + [LSB_E * CODES]
     axes.step(ideal, list(range(CODES)) + [CODES - 1], where="post", color="0.4", linestyle=":", zorder=3,
               label="ideal")
@@ -171,36 +173,37 @@ def transfer(out, folder=TRANSFER):
         commits += [match.group(1) for note in notes if (match := re.search(r"at commit (\w+)", note))]
     footer = ("doc/plots.py from doc/transfer/*.txt of make sweep (signoff sim benches/sweep.toml sweep, "
               "10 e- steps, commit " + (", ".join(sorted(set(commits))) or "not recorded") + ")")
-    return save(figure, axes, "injected charge (e-)", "DOUT", "Transfer after the tester's trim, "
-                "schematic blocks with extracted core", footer, out)
+    return save(figure, axes, "injected charge (e-)", "DOUT", "Transfer after the tester's trim\n"
+                "schematic blocks, extracted comparator core", footer, out)
 
 
 def trim(out, run):
     plt = pyplot()
-    figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=100)
-    for offset, corner in zip((-0.08, 0.0, 0.08), CORNERS):
+    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=100)
+    for index, corner in enumerate(CORNERS):
         trials = read_trials(run.spec / "trimmed" / corner / "command.log")
-        steps = [index + 1 + offset for index in range(len(trials))]
+        steps = [trial + 1 + 0.08 * (index - 1) for trial in range(len(trials))]
         line, = axes.plot(steps, [trial[0] for trial in trials], "o-", markersize=4, label=corner)
         for step, (trim_code, lower, upper, verdict) in zip(steps, trials):
             axes.annotate(f"{lower}, {upper} {verdict}", (step, trim_code), fontsize=6,
-                          xytext=(4, 3), textcoords="offset points", color=line.get_color())
+                          xytext=(6, 10 - 9 * index), textcoords="offset points", color=line.get_color())
     axes.set_ylim(-0.5, 15.5)
     axes.set_xlim(0.5, 5.5)
-    return save(figure, axes, "trial", "TRIM", "Trim search, codes of 1474 and 1526 e-, "
-                "schematic blocks with extracted core", run_footer(run), out)
+    return save(figure, axes, "trial", "TRIM", "Trim search, codes of 1474 and 1526 e-\n"
+                "schematic blocks, extracted comparator core", run_footer(run), out)
 
 
 def offset(out, run):
     plt = pyplot()
-    figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=100)
     for corner in CORNERS:
         values = read_offsets(run.spec, corner)
         figure_of_run = run.values.get(("offset_residual", corner))
         sigma = f", sigma {figure_of_run.number:.2f} mV" if figure_of_run else ""
         axes.hist(values, bins=12, histtype="step", linewidth=1.2,
                   label=f"{corner}: {len(values)} samples{sigma}")
-    return save(figure, axes, "input-referred offset (mV)", "samples", "Residual offset, extracted core",
+    return save(figure, axes, "input-referred offset (mV)", "samples", "Residual comparator offset\n"
+                "schematic blocks, extracted comparator core",
                 run_footer(run), out)
 
 

@@ -213,9 +213,9 @@ def source(run, spec, corner):
     """Where a figure comes from, decided by the bench's kind and the cells
     that the run gave it."""
     bench = spec["figure"].split(".")[0]
-    if bench in MODEL_BENCHES:
-        return "model"
     value = run.values.get((spec["name"], corner))
+    if bench in MODEL_BENCHES:
+        return "model" if value else ""
     if value and value.netlist == "layout":
         return "extracted layout"
     folders = [run.spec / bench / corner, *sorted((run.spec / bench).glob(f"{corner}_sample_*"))]
