@@ -10,8 +10,9 @@ COSIM   := $(BUILD)/sar_cosim.so
 RTL     := rtl/sar_cosim.sv rtl/sar.sv
 TIMING  := $(BUILD)/row_timing.sp
 LAYOUT  := $(BUILD)/layout/comparator_core.gds
+comma   := ,
 
-.PHONY: all timing cosim layout layout-png demo test pytest signoff sweep tables crossings clean
+.PHONY: all timing cosim layout layout-png demo test pytest signoff sweep model-runs linearity yield tables crossings clean
 
 all: timing cosim layout
 
@@ -75,6 +76,22 @@ sweep: timing cosim layout
 	for corner in $(CORNERS); do \
 	  signoff sim benches/sweep.toml sweep --corner $$corner --out $(BUILD)/sweep/$$corner || exit 1; \
 	done
+
+# ----------------------------------------------------------------- model records, outside CI
+# One run of the model bench at each corner (about 15 minutes of one thread
+# each) leaves its parameters in MODEL_RUN; both records are made from it.
+# A finished run is used again, so delete MODEL_RUN after a design change.
+MODEL_RUN := $(BUILD)/model
+
+model-runs: timing cosim layout
+	test -n "$$(find $(MODEL_RUN) -name model_parameters.json 2>/dev/null)" || \
+	  signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j $(JOBS) --out $(MODEL_RUN)
+
+linearity: model-runs
+	$(PYTHON) benches/model_records.py linearity $(MODEL_RUN) doc/model/linearity.txt
+
+yield: model-runs
+	$(PYTHON) benches/model_records.py yield $(MODEL_RUN) doc/model/yield.txt
 
 # ----------------------------------------------------------------- generated tables
 tables:

@@ -3,7 +3,7 @@
 # trimmed.py    tester's trim search on the transistor column
 # ============================================================================
 """Runs the production trim search at one corner, then converts the code
-centres and the transition windows, and finds transitions 1 and 15.
+centres and the transition windows.
 
 The charges are Cinj times the VINJ step, with Cinj measured from a step
 taken back while RST holds DIODE. The gain is the DAC's LSB at the trim over
@@ -22,13 +22,6 @@ from dulsar import tester, transfer  # noqa: E402
 
 CENTRES_E = [transfer.LSB_E * (code + 0.5) for code in range(transfer.CODES)]
 WINDOW_E = 30.0
-RESOLUTION_E = 2.0
-POINTS = 5
-
-# The front end's readings scatter by a few electrons from row to row near a
-# transition (about 3 e- at fast_hot). A band up to the first-transition
-# row's own tolerance is kept as the transition's bracket.
-SCATTER_E = 10.0
 
 
 def main():
@@ -73,23 +66,6 @@ def main():
     print(f"gain_before_e_per_lsb = {100 * lsb_mv[tester.FIRST_TRIM] / step_mv:.3f}")
     print(f"gain_e_per_lsb = {100 * lsb_mv[result.trim] / step_mv:.3f}")
 
-    # ------------------------------------------------------------- first and last transitions
-    # The brackets come from every conversion at the chosen trim so far.
-    readings = list(by_charge.items())
-    for trial in result.trials:
-        if trial.trim == result.trim:
-            readings += zip(trial.charges_e, trial.codes)
-    readings = transfer.checked_readings(*zip(*readings))
-    start = {code: transfer.bracket(readings, code, SCATTER_E) for code in (transfer.FIRST, transfer.LAST)}
-    found = transfer.search(lambda charges: column.read(result.trim, charges), start,
-                            resolution_e=RESOLUTION_E, points=POINTS, scatter_e=SCATTER_E)
-    first, last = found[transfer.FIRST], found[transfer.LAST]
-    print(f"first_transition_e = {first.charge_e:.2f}")
-    print(f"first_transition_bracket_e = {first.width_e:.2f}")
-    print(f"last_transition_e = {last.charge_e:.2f}")
-    print(f"last_transition_bracket_e = {last.width_e:.2f}")
-    print(f"first_transition_scattered = {int(first.scattered)}")
-    print(f"last_transition_scattered = {int(last.scattered)}")
     print(f"column_runs = {column.runs + 1}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"simulation_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
