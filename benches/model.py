@@ -34,9 +34,9 @@ POINTS = 5
 # transition (about 3 e- at fast_hot). A band up to the first-transition
 # row's own tolerance is kept as the transition's bracket.
 SCATTER_E = 10.0
-# The model places transition 1 from block benches, which leave out the
-# comparator's load on the held VSH. Its bracket on the column is kept wide
-# and its edges are read before it is trusted.
+# The model's transition 1 lay 13 e- below the column's at typical, so its
+# bracket on the column is kept wide and its edges are read before it is
+# trusted. 70 e- narrows to 2 e- in two rounds of five points.
 PREDICTION_MARGIN_E = 35.0
 ATTEMPTS = 3
 
@@ -224,7 +224,7 @@ def main():
                             ladder_unit=unit, ladder_span=spans)
 
     # ------------------------------------------------------------- terms
-    a1, a2 = model.front_transfer(low, high)
+    step, intercept = model.front_transfer(low, high)
     ktc_mv = model.comparator_input_ktc_mv(input_ff, temp_c)
     print(f"mismatch samples: {SAMPLES}, seeds {FIRST_SEED} to {FIRST_SEED + SAMPLES - 1}")
     show("cinj_ff", cinj_ff)
@@ -232,8 +232,8 @@ def main():
     show("pixel_gain", high.pixel_gain)
     show("clamp_division", high.clamp_division)
     show("sh_gain", high.sh_gain)
-    show("front_step_mv", a1)
-    show("front_curvature_mv", a2)
+    show("front_step_mv", step)
+    show("front_intercept_mv", intercept)
     show("vsh_zero_mv", zero_mv)
     show("comparator_offset_mv", comparator_offset_mv)
     show("column_offset_mv", nominal.offset_mv)

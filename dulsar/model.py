@@ -104,20 +104,19 @@ def chain(charge_e: float, diode_mv: float, out_mv: float, col_mv: float, vsh_mv
 
 
 def front_transfer(low: Chain, high: Chain) -> tuple[float, float]:
-    """VSH - VZ - V_zero = a1 x + a2 x^2 with x = Q / 100 e-, through both charges.
+    """VSH - VZ - V_zero = V_int + s x with x = Q / 100 e-, the line through both charges.
 
-    a1 is the small-signal step in mV per 100 e- and a2 the front end's
-    curvature in mV per (100 e-)^2.
+    s is the step in mV per 100 e- between the charges, and V_int the line's
+    level at zero charge in mV, where the front end reads slightly low.
     """
     x_low, x_high = low.charge_e / LSB_E, high.charge_e / LSB_E
     if not 0 < x_low < x_high:
         raise ModelError(f"charges {low.charge_e:g} and {high.charge_e:g} e- must rise from zero")
     v_low, v_high = low.step_mv * x_low, high.step_mv * x_high
-    a2 = (v_high / x_high - v_low / x_low) / (x_high - x_low)
-    a1 = v_low / x_low - a2 * x_low
-    if a1 <= 0:
-        raise ModelError(f"VSH falls with charge ({a1:g} mV per 100 e-)")
-    return a1, a2
+    step = (v_high - v_low) / (x_high - x_low)
+    if step <= 0:
+        raise ModelError(f"VSH falls with charge ({step:g} mV per 100 e-)")
+    return step, v_low - step * x_low
 
 
 # ---------------------------------------------------------------- ladder
@@ -204,8 +203,8 @@ class Column:
     offset_mv is V_os of column_offset_mv.
     cinj_ratio is the column's Cinj over the value that the tester assumes.
     """
-    a1_mv: float
-    a2_mv: float
+    step_mv: float
+    intercept_mv: float
     offset_mv: float
     taps_mv: list[list[float]]
     cinj_ratio: float = 1.0
@@ -213,14 +212,10 @@ class Column:
     rng: random.Random | None = field(default=None, repr=False)
 
     def transition_e(self, trim: int, code: int) -> float:
-        """T_k solves a1 x + a2 x^2 = V_tap(k) - V_os, x = T_k / 100 e-."""
+        """T_k = 100 e- x (V_tap(k) - V_os - V_int) / s."""
         if not FIRST <= code <= LAST:
             raise ModelError(f"code {code} has no transition")
-        level = self.taps_mv[trim][code] - self.offset_mv
-        root = self.a1_mv ** 2 + 4 * self.a2_mv * level
-        if root < 0:
-            raise ModelError(f"trim {trim}: VSH never reaches tap {code}")
-        return LSB_E * 2 * level / (self.a1_mv + math.sqrt(root))
+        return LSB_E * (self.taps_mv[trim][code] - self.offset_mv - self.intercept_mv) / self.step_mv
 
     def transitions_e(self, trim: int) -> list[float]:
         return [self.transition_e(trim, code) for code in range(FIRST, LAST + 1)]
@@ -283,15 +278,15 @@ class Parameters:
     comparator_input_ff: float
 
     def column(self) -> Column:
-        a1, a2 = front_transfer(self.low, self.high)
-        return Column(a1, a2, column_offset_mv(self.zero_mv, self.comparator_offset_mv),
+        step, intercept = front_transfer(self.low, self.high)
+        return Column(step, intercept, column_offset_mv(self.zero_mv, self.comparator_offset_mv),
                       check_taps(self.taps_mv))
 
     def noise_e(self) -> float:
-        a1, _ = front_transfer(self.low, self.high)
+        step, _ = front_transfer(self.low, self.high)
         return noise_e(self.front_enc_e,
                        (self.comparator_noise_mv,
-                        comparator_input_ktc_mv(self.comparator_input_ff, self.temp_c)), a1)
+                        comparator_input_ktc_mv(self.comparator_input_ff, self.temp_c)), step)
 
 
 @dataclass(frozen=True)
@@ -355,13 +350,14 @@ def drawn_taps(nominal: Sequence[Sequence[float]], unit: float, spans: Sequence[
     return taps
 
 
-def draw_column(nominal: Column, spreads: Spreads, rng: random.Random, noise: float = 0.0) -> Column:
+def draw_column(nominal: Column, spreads: Spreads, rng: random.Random, noise: float = 0.0,
+                readings: random.Random | None = None) -> Column:
     scale = 1 + spreads.front_step * rng.gauss(0.0, 1.0)
     offset = (nominal.offset_mv + spreads.zero_mv * rng.gauss(0.0, 1.0)
               + spreads.comparator_offset_mv * rng.gauss(0.0, 1.0))
-    return replace(nominal, a1_mv=nominal.a1_mv * scale, a2_mv=nominal.a2_mv * scale, offset_mv=offset,
+    return replace(nominal, step_mv=nominal.step_mv * scale, intercept_mv=nominal.intercept_mv * scale, offset_mv=offset,
                    taps_mv=drawn_taps(nominal.taps_mv, spreads.ladder_unit, spreads.ladder_span, rng),
-                   cinj_ratio=1 + spreads.cinj * rng.gauss(0.0, 1.0), noise_e=noise, rng=rng)
+                   cinj_ratio=1 + spreads.cinj * rng.gauss(0.0, 1.0), noise_e=noise, rng=readings)
 
 
 @dataclass(frozen=True)
@@ -402,10 +398,12 @@ def trim_column(column: Column, cinj_f: float) -> Trimmed:
 
 def trimmed_population(parameters: Parameters, spreads: Spreads, count: int, seed: int,
                        noise: bool = True) -> list[Trimmed]:
-    rng = random.Random(seed)
+    """Columns drawn from one generator and read with the noise of another, so
+    the same seed gives the same columns with noise and without."""
+    draws, readings = random.Random(seed), random.Random(seed + 1)
     nominal = parameters.column()
     level = parameters.noise_e() if noise else 0.0
-    return [trim_column(draw_column(nominal, spreads, rng, level), parameters.cinj_ff * 1e-15)
+    return [trim_column(draw_column(nominal, spreads, draws, level, readings), parameters.cinj_ff * 1e-15)
             for _ in range(count)]
 
 

@@ -53,19 +53,19 @@ def test_chain_with_a_dead_node_fails():
         model.chain(100.0, diode_mv=-0.5, out_mv=float("nan"), col_mv=15.0, vsh_mv=30.0)
 
 
-def chain_for(charge_e, a1, a2):
-    """A chain whose VSH step follows a1 x + a2 x^2 at x = charge / 100 e-."""
+def chain_for(charge_e, step, intercept):
+    """A chain whose VSH step is intercept + step x at x = charge / 100 e-."""
     x = charge_e / 100
-    vsh = a1 * x + a2 * x * x
+    vsh = intercept + step * x
     return model.chain(charge_e, diode_mv=-x, out_mv=10 * x, col_mv=5 * x, vsh_mv=vsh)
 
 
-def test_front_transfer_recovers_line_and_curvature():
-    a1, a2 = model.front_transfer(chain_for(100, 23.0, 0.02), chain_for(1500, 23.0, 0.02))
-    assert a1 == pytest.approx(23.0)
-    assert a2 == pytest.approx(0.02)
-    a1, a2 = model.front_transfer(chain_for(100, 23.0, -0.02), chain_for(1500, 23.0, -0.02))
-    assert a2 == pytest.approx(-0.02)
+def test_front_transfer_is_the_line_through_both_charges():
+    step, intercept = model.front_transfer(chain_for(100, 23.0, -0.5), chain_for(1500, 23.0, -0.5))
+    assert step == pytest.approx(23.0)
+    assert intercept == pytest.approx(-0.5)
+    step, intercept = model.front_transfer(chain_for(100, 23.0, 0.5), chain_for(1500, 23.0, 0.5))
+    assert intercept == pytest.approx(0.5)
 
 
 def test_front_transfer_needs_rising_charges():
@@ -137,12 +137,12 @@ def test_a_smaller_step_gives_a_larger_gain():
     assert model.gain_e_per_lsb(ideal_column(step_mv=11.5).transitions_e(8)) == pytest.approx(200.0)
 
 
-def test_curvature_moves_the_upper_transitions():
+def test_intercept_moves_every_transition_alike():
     flat = ideal_column()
-    bent = ideal_column()
-    bent.a2_mv = 0.02
-    assert bent.transition_e(8, 15) < flat.transition_e(8, 15) - 10
-    assert bent.transition_e(8, 1) == pytest.approx(flat.transition_e(8, 1), abs=0.2)
+    low = ideal_column()
+    low.intercept_mv = -0.46
+    assert low.transition_e(8, 1) == pytest.approx(flat.transition_e(8, 1) + 2.0)
+    assert low.transition_e(8, 15) == pytest.approx(flat.transition_e(8, 15) + 2.0)
 
 
 def test_codes_follow_transitions():
@@ -260,7 +260,7 @@ def test_array_yield_counts_an_array_with_one_bad_column():
 
 # ----------------------------------------------------------------- records
 def test_parameter_record_round_trip_and_gaps():
-    parameters = model.Parameters("typical", 27.0, 2.6, chain_for(100, 23.0, 0.01), chain_for(1500, 23.0, 0.01),
+    parameters = model.Parameters("typical", 27.0, 2.6, chain_for(100, 23.0, -0.4), chain_for(1500, 23.0, -0.4),
                                   1.0, 0.2, linear_taps(), 25.0, 0.2, 58.0)
     record = json.loads(json.dumps(model.parameters_to_dict(parameters)))
     again = model.parameters_from_dict(record)
