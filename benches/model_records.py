@@ -16,6 +16,7 @@ from dulsar import model  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 ARRAYS = 1000
+SPREAD_COLUMNS = 1000
 ARRAY_SEED = 11
 SWEEP_TRIM = re.compile(r"trim (\d+) from the tester's search")
 SWEEP_ROW = re.compile(r"^\s*(\d+) to (\d+)\s+(-?[0-9.]+)\s")
@@ -74,7 +75,7 @@ def heading(kind, folder):
 def linearity(runs, folder):
     lines = heading("linearity", folder)
     for corner in CORNERS:
-        parameters, _, _, _ = runs[corner]
+        parameters, spreads, _, _ = runs[corner]
         column = parameters.column()
         trim, swept = sweep_record((ROOT / "doc" / "transfer" / f"{corner}.txt").read_text())
         places = column.transitions_e(trim)
@@ -86,9 +87,9 @@ def linearity(runs, folder):
         for index, place in enumerate(places):
             code = index + model.FIRST
             width = f"{places[index + 1] - place:8.1f}" if index < len(dnl) else f"{'':>8}"
-            step = f"{dnl[index]:+8.3f}" if index < len(dnl) else f"{'':>8}"
+            step = f"{round(dnl[index], 3) + 0.0:+8.3f}" if index < len(dnl) else f"{'':>8}"
             lines.append(f"{code - 1:>4} to {code:<2} {place:8.1f} {place - code * model.LSB_E:+8.1f} {width} "
-                         f"{inl[index]:+8.3f} {step} {swept[index]:8.1f} {place - swept[index]:+7.1f}")
+                         f"{round(inl[index], 3) + 0.0:+8.3f} {step} {swept[index]:8.1f} {place - swept[index]:+7.1f}")
         differences = [place - sweep for place, sweep in zip(places, swept)]
         mean = sum(differences) / len(differences)
         lines.append(f"# gain {model.gain_e_per_lsb(places):.2f} e-/LSB against {model.gain_e_per_lsb(swept):.2f} "
@@ -99,6 +100,12 @@ def linearity(runs, folder):
         worst_inl = max((abs(model.worst(model.inl_lsb(column.transitions_e(t)))), t) for t in range(model.TRIMS))
         lines.append(f"# over trims 0 to 15: |DNL| at most {worst_dnl[0]:.3f} LSB (trim {worst_dnl[1]}), "
                      f"|INL| at most {worst_inl[0]:.3f} LSB (trim {worst_inl[1]})")
+        drawn = model.trimmed_population(parameters, spreads, SPREAD_COLUMNS, ARRAY_SEED, noise=False)
+        dnl_drawn = sorted(abs(item.dnl_worst) for item in drawn)
+        inl_drawn = sorted(abs(model.worst(model.inl_lsb(item.places))) for item in drawn)
+        lines.append(f"# {SPREAD_COLUMNS} columns drawn from the sampled spreads, each at its own trim: worst |DNL| "
+                     f"median {dnl_drawn[len(drawn) // 2]:.3f}, largest {dnl_drawn[-1]:.3f} LSB; worst |INL| "
+                     f"median {inl_drawn[len(drawn) // 2]:.3f}, largest {inl_drawn[-1]:.3f} LSB")
     return lines
 
 
