@@ -15,10 +15,10 @@ from benches import simulate  # noqa: E402
 from dulsar import model, tester, transfer  # noqa: E402
 
 # ----------------------------------------------------------------- settings
-# Six mismatch samples of the front end, ladder and comparator cost about
-# 3 min of one thread at slow_cold, beside about 11 min for the transistor
-# column. The sigmas are known to about 30%, which the stretch row's margin
-# covers; a longer run belongs in a make target.
+# Six mismatch samples of the front end, ladder and comparator take about
+# 3 of the bench's 11 minutes of one thread at slow_cold, the transistor
+# column about 7. CI runs this beside the trimmed bench, so the samples stay
+# few, and the sigmas are known to about 30%.
 SAMPLES = 6
 FIRST_SEED = 101
 COLUMNS = 1000
