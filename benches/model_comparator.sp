@@ -10,16 +10,8 @@ model comparator: preamplifier noise estimate from .noise and input capacitance
 .option num_threads=1
 
 * ---------------------------------------------------------------- supplies and references
-Vdd       vdd      0   {vdd}
-Ibias     vdd      bcmp 2u
-Rbias     vdd      bcmp 10Meg
-Xdiode    bcmp     bcmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vcmp      vcmp_ref 0   1.2
-Rcmp      vcmp_ref vcmp 1k
-Ccmp      vcmp     0   10p
-Vcml      vcml_ref 0   1.3
-Rcml      vcml_ref vcml 1k
-Ccml      vcml     0   10p
+.include "$ROOT/benches/pins.sp"
+Xdiode    ibias    ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- comparison phase
 Vaz       az       0   0
@@ -36,7 +28,7 @@ Xtap      tap      inn 0 sky130_fd_pr__res_high_po w=0.35 l=59 $ 60 kOhm tap tre
 Ctap      inn      0   20f
 
 * ---------------------------------------------------------------- core
-Xcore vdd 0 inp inn vcmp vcml az az_b rel rel rel latch bcmp decision_p decision_n comparator_core
+Xcore vdd 0 inp inn vcmp vcml az az_b rel rel rel latch ibias decision_p decision_n comparator_core
 Lgate1_p  xcore.gate1_p vcmp 1g
 Lgate1_n  xcore.gate1_n vcmp 1g
 Lgate2_p  xcore.gate2_p vcmp 1g

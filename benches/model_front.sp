@@ -15,38 +15,22 @@ model front end: injection capacitance and the gain chain at two charges
 .include "$ROOT/blocks/sample_hold.sp"
 
 * ---------------------------------------------------------------- supplies and references
-Vdd      VDD 0 {vdd}
-Vss      VSS 0 0
-Ibias    VDD IBIAS 2u
-Rbias    VDD IBIAS 10meg
-Vz_src   vz_src 0 0.25
-Rz       vz_src VZ 1k
-Cz       VZ 0 10p
-Vcl_src  vcl_src 0 0.30
-Rcl      vcl_src VCLAMP 1k
-Ccl      VCLAMP 0 10p
+.include "$ROOT/benches/pins.sp"
 
-* ---------------------------------------------------------------- row timing of the SAR logic, 1.6 us a row
-Vsel     l_sel   0 pulse(0 {vdd} 0    1n 1n 599n  1.6u)
-Vrst     l_rst   0 pulse(0 {vdd} 200n 1n 1n 99n   1.6u)
-Vclamp   l_clamp 0 pulse(0 {vdd} 200n 1n 1n 299n  1.6u)
-Vaz_sh   l_az_sh 0 pulse(0 {vdd} 0    1n 1n 199n  1.6u)
-Vxfer    l_xfer  0 pulse(0 {vdd} 200n 1n 1n 199n  1.6u)
-Vhold    l_hold  0 pulse(0 {vdd} 400n 1n 1n 1199n 1.6u)
-Xd_sel   l_sel   VSS VSS VDD VDD SEL   sky130_fd_sc_hd__buf_2
-Xd_rst   l_rst   VSS VSS VDD VDD RST   sky130_fd_sc_hd__buf_2
-Xd_clamp l_clamp VSS VSS VDD VDD CLAMP sky130_fd_sc_hd__buf_2
-Xd_az_sh l_az_sh VSS VSS VDD VDD AZ_SH sky130_fd_sc_hd__buf_2
-Xd_xfer  l_xfer  VSS VSS VDD VDD XFER  sky130_fd_sc_hd__buf_2
-Xd_hold  l_hold  VSS VSS VDD VDD HOLD  sky130_fd_sc_hd__buf_2
+* ---------------------------------------------------------------- row controls
+.include "$ROOT/benches/row_controls.sp"
+Vlatch   l_latch 0 0
 
 * ---------------------------------------------------------------- injection
 * Row 1: a calibration step, taken back while RST holds DIODE, measures Cinj.
 * Row 2 reads zero charge, row 3 reads step_a and row 4 reads step_b. Each
 * step returns while the next reset holds DIODE.
-Vinj_src vinj_src 0 pwl(0 1.0 1.7u 1.0 1.71u 0.9 1.85u 0.9 1.86u 1.0
-+                       4.2u 1.0 4.21u {1.0-step_a} 5.01u {1.0-step_a} 5.03u 1.0
-+                       5.8u 1.0 5.81u {1.0-step_b} 6.61u {1.0-step_b} 6.63u 1.0)
+.param calibrate_s = {row_s + 100e-9}
+.param inject_s    = {inject_ns * 1e-9}
+.param return_s    = {return_ns * 1e-9}
+Vinj_src vinj_src 0 pwl(0 1.0 {calibrate_s} 1.0 {calibrate_s + 10n} 0.9 {calibrate_s + 150n} 0.9 {calibrate_s + 160n} 1.0
++ {2 * row_s + inject_s} 1.0 {2 * row_s + inject_s + 10n} {1.0-step_a} {3 * row_s + return_s} {1.0-step_a} {3 * row_s + return_s + 20n} 1.0
++ {3 * row_s + inject_s} 1.0 {3 * row_s + inject_s + 10n} {1.0-step_b} {4 * row_s + return_s} {1.0-step_b} {4 * row_s + return_s + 20n} 1.0)
 Rinj     vinj_src VINJ 1k
 
 * ---------------------------------------------------------------- column front end
@@ -58,35 +42,59 @@ Cw_vsh   VSH VSS 60f
 
 * Start from the reset level, because DIODE floats in the first operating point.
 .ic v(diode)=0.78
+.csparam row_ns={row_ns} inject_ns={inject_ns} az_sh_last={az_sh_last} clock_ns={clock_ns}
 
 .control
 set num_threads=1
 save v(diode) v(xpixel.out) v(col) v(vsh) v(vz) v(vinj_src) i(vinj_src)
-tran 0.5n 7.3u
+let row = row_ns * 1e-9
+let stop = 4 * row + 0.9e-6
+tran 0.5n $&stop
 
 * ---------------------------------------------------------------- injection capacitance
-meas tran cal_low  find v(vinj_src) at=1.845u
-meas tran cal_high find v(vinj_src) at=1.89u
-meas tran cal_q    integ i(vinj_src) from=1.845u to=1.898u
+let cal_at = row + 250e-9
+let cal_before = cal_at - 5e-9
+let cal_after = cal_at + 40e-9
+let cal_end = cal_at + 48e-9
+meas tran cal_low  find v(vinj_src) at=$&cal_before
+meas tran cal_high find v(vinj_src) at=$&cal_after
+meas tran cal_q    integ i(vinj_src) from=$&cal_before to=$&cal_end
 let cinj_ff = abs(cal_q) / (cal_high - cal_low) * 1e15
 echo "cinj_ff = $&cinj_ff"
 
 * ---------------------------------------------------------------- readings
-* Row r reads DIODE, OUT and COL just before AZ_SH falls (r x 1.6 us + 190 ns)
-* and VSH in hold (r x 1.6 us + 850 ns). Row 2 reads zero charge.
-meas tran diode_2 find v(diode)      at=3.39u
-meas tran out_2   find v(xpixel.out) at=3.39u
-meas tran col_2   find v(col)        at=3.39u
-meas tran vsh_2   find v(vsh)        at=4.05u
-meas tran vz_2    find v(vz)         at=4.05u
-meas tran diode_3 find v(diode)      at=4.99u
-meas tran out_3   find v(xpixel.out) at=4.99u
-meas tran col_3   find v(col)        at=4.99u
-meas tran vsh_3   find v(vsh)        at=5.65u
-meas tran diode_4 find v(diode)      at=6.59u
-meas tran out_4   find v(xpixel.out) at=6.59u
-meas tran col_4   find v(col)        at=6.59u
-meas tran vsh_4   find v(vsh)        at=7.25u
+* Row r reads DIODE, OUT and COL just before AZ_SH falls and VSH in hold,
+* 150 ns before the next charge arrives. Row 2 reads zero charge.
+let k = 2
+while k < 5
+  let before = k * row + (az_sh_last + 1) * clock_ns * 1e-9 - 10e-9
+  let held = k * row + inject_ns * 1e-9 - 150e-9
+  meas tran diode find v(diode)      at=$&before
+  meas tran out   find v(xpixel.out) at=$&before
+  meas tran col   find v(col)        at=$&before
+  meas tran vsh   find v(vsh)        at=$&held
+  meas tran vz    find v(vz)         at=$&held
+  if k = 2
+    let diode_2 = diode
+    let out_2 = out
+    let col_2 = col
+    let vsh_2 = vsh
+    let vz_2 = vz
+  end
+  if k = 3
+    let diode_3 = diode
+    let out_3 = out
+    let col_3 = col
+    let vsh_3 = vsh
+  end
+  if k = 4
+    let diode_4 = diode
+    let out_4 = out
+    let col_4 = col
+    let vsh_4 = vsh
+  end
+  let k = k + 1
+end
 
 let vsh_zero_mv = 1000 * (vsh_2 - vz_2)
 let diode_a_mv  = 1000 * (diode_3 - diode_2)
