@@ -864,3 +864,47 @@ zero slack by convention.
 
 Fix: the corner report counts a latch end only when its slack is negative,
 and takes the worst of every other path end.
+
+9 Model
+=======
+
+9.1 Tester stopped by reading noise
+-----------------------------------
+
+The model's population of 1000 columns, each read with the noise of one
+conversion (an estimate from .noise), lost 2 to 5 % of its columns to the
+tester's polarity error (model bench, three corners).
+
+Cause: the test charges stand 26 e- either side of the code-15 threshold,
+and one conversion carries 25 to 30 e- rms, so a sound column can read the
+pair as 15 then 14. The tester took every falling pair as a reversed input.
+
+Fix: a pair that falls is read again, up to three times, and only a pair
+that falls every time is a polarity error. A column without noise, such as
+the transistor column in ngspice, never reads a falling pair, so its search
+is unchanged.
+
+9.2 Seed after the header ignored
+---------------------------------
+
+The model bench's mismatch samples first came out equal from seed to seed.
+
+Cause: ngspice takes the first ``.option seed`` of a deck, and the corner's
+header already holds one.
+
+Fix: the bench writes its seed ahead of the header, and switches the kit's
+mismatch on with ``.param MC_MM_SWITCH=1`` after it. Two seeds give
+different devices, one seed twice gives the same.
+
+9.3 Quadratic front end overstated the bow
+------------------------------------------
+
+A parabola through the front end's readings at 0, 100 and 1500 e- put a
+10 e- bow at mid-scale, against a worst deviation of 3.8 e- in the linearity
+bench at typical.
+
+Cause: the zero-charge reading carries the offset of the S/H, not a point of
+the charge-to-voltage curve.
+
+Fix: the front end is the line through its readings at 100 and 1500 e-,
+with its intercept, and the zero enters as an offset.

@@ -18,6 +18,12 @@ TRIM_CODES = range(16)
 FIRST_TRIM = 8
 MAX_TRIALS = 5
 
+# One conversion carries about 25 to 30 e- of noise, as much as the distance
+# of each test charge from the threshold, so a pair can read 15 then 14 on a
+# sound column. A pair that falls is read again, and only a pair that falls
+# every time is a polarity error.
+FALLING_READS = 3
+
 # A column that the trim can reach reads the lower test charge at code 8 or
 # more at every trim. A code below 7 leaves one code of margin and means a
 # reversed or dead input.
@@ -91,7 +97,7 @@ def search_trim(read: Reader, cinj_f: float) -> TrimResult:
     trials: list[Trial] = []
 
     for _ in range(MAX_TRIALS):
-        codes = checked_codes(read(trim, TEST_CHARGES_E), trim)
+        codes = read_pair(read, trim)
         verdict = trial_verdict(codes)
         trials.append(Trial(trim, TEST_CHARGES_E, steps, codes, verdict))
         if verdict == "split":
@@ -114,6 +120,16 @@ def search_trim(read: Reader, cinj_f: float) -> TrimResult:
     else:
         note = f"no split: crossing lies between trims {high} and {low}, trim {closest} returned"
     return TrimResult(closest, tuple(trials), False, note)
+
+
+def read_pair(read: Reader, trim: int) -> tuple[int, ...]:
+    """Codes of the test charges at one trim, read again while they fall."""
+    for attempt in range(1, FALLING_READS + 1):
+        try:
+            return checked_codes(read(trim, TEST_CHARGES_E), trim)
+        except PolarityError as error:
+            if attempt == FALLING_READS or "fall" not in str(error):
+                raise
 
 
 def checked_codes(codes: Sequence[int], trim: int) -> tuple[int, ...]:

@@ -220,3 +220,22 @@ def test_threshold_brackets_in_both_orders():
 def test_threshold_not_bracketed_raises():
     with pytest.raises(tester.TesterError):
         threshold_from_readings([1474.0, 1526.0], [15, 15])
+
+
+# ---------------------------------------------------------------- reading noise
+def test_pair_falling_once_is_read_again():
+    readings = iter([[15, 14], [14, 15]])
+    result = search_trim(lambda trim, charges: next(readings), CINJ_F)
+    assert result.split
+    assert result.trim == 8
+
+
+def test_pair_falling_every_time_raises():
+    calls = []
+
+    def read(trim, charges):
+        calls.append(trim)
+        return [15, 14]
+    with pytest.raises(PolarityError, match="fall"):
+        search_trim(read, CINJ_F)
+    assert calls == [8] * tester.FALLING_READS
