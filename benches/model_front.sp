@@ -65,36 +65,27 @@ echo "cinj_ff = $&cinj_ff"
 * ---------------------------------------------------------------- readings
 * Row r reads DIODE, OUT and COL just before AZ_SH falls and VSH in hold,
 * 150 ns before the next charge arrives. Row 2 reads zero charge.
-let k = 2
-while k < 5
-  let before = k * row + (az_sh_last + 1) * clock_ns * 1e-9 - 10e-9
-  let held = k * row + inject_ns * 1e-9 - 150e-9
-  meas tran diode find v(diode)      at=$&before
-  meas tran out   find v(xpixel.out) at=$&before
-  meas tran col   find v(col)        at=$&before
-  meas tran vsh   find v(vsh)        at=$&held
-  meas tran vz    find v(vz)         at=$&held
-  if k = 2
-    let diode_2 = diode
-    let out_2 = out
-    let col_2 = col
-    let vsh_2 = vsh
-    let vz_2 = vz
-  end
-  if k = 3
-    let diode_3 = diode
-    let out_3 = out
-    let col_3 = col
-    let vsh_3 = vsh
-  end
-  if k = 4
-    let diode_4 = diode
-    let out_4 = out
-    let col_4 = col
-    let vsh_4 = vsh
-  end
-  let k = k + 1
-end
+let before = 2 * row + (az_sh_last + 1) * clock_ns * 1e-9 - 10e-9
+let held = 2 * row + inject_ns * 1e-9 - 150e-9
+meas tran diode_2 find v(diode)      at=$&before
+meas tran out_2   find v(xpixel.out) at=$&before
+meas tran col_2   find v(col)        at=$&before
+meas tran vsh_2   find v(vsh)        at=$&held
+meas tran vz_2    find v(vz)         at=$&held
+
+let before = 3 * row + (az_sh_last + 1) * clock_ns * 1e-9 - 10e-9
+let held = 3 * row + inject_ns * 1e-9 - 150e-9
+meas tran diode_3 find v(diode)      at=$&before
+meas tran out_3   find v(xpixel.out) at=$&before
+meas tran col_3   find v(col)        at=$&before
+meas tran vsh_3   find v(vsh)        at=$&held
+
+let before = 4 * row + (az_sh_last + 1) * clock_ns * 1e-9 - 10e-9
+let held = 4 * row + inject_ns * 1e-9 - 150e-9
+meas tran diode_4 find v(diode)      at=$&before
+meas tran out_4   find v(xpixel.out) at=$&before
+meas tran col_4   find v(col)        at=$&before
+meas tran vsh_4   find v(vsh)        at=$&held
 
 let vsh_zero_mv = 1000 * (vsh_2 - vz_2)
 let diode_a_mv  = 1000 * (diode_3 - diode_2)

@@ -145,8 +145,9 @@ run that covers it.
        DIODE (case 16), the auto-zero kick and hold overlap at the row start
        (a late second sample switch in the S/H) and the pixel's curvature
        (case 17's input device).
-     - trimmed bench, rows first_transition and transition_window at every
-       corner after the tester's own trim; ``make sweep``
+     - model bench, row first_transition, and trimmed bench, row
+       transition_window, at every corner after the tester's own trim;
+       ``make sweep``
    * - 16
      - RST off at 1 us, no charge, VINJ still: DIODE rises 22 e- per 1.3 us
        at typical, 430 e- over a 25.6 us frame, with little temperature

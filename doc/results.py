@@ -31,6 +31,12 @@ README = ROOT / "README.md"
 # Benches whose figures come from the Python model, not from a simulation
 MODEL_BENCHES = ("model",)
 
+# The model bench also converts charges on the transistor column. Its
+# figures from those conversions take the column's source, and the
+# comparison of both is marked as such.
+COLUMN_FIGURES = ("model.first_transition_e", "model.last_transition_e", "model.column_gain_e_per_lsb")
+COMPARED_FIGURES = ("model.gain_error_pct",)
+
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 EXTRACTED = re.compile(r"^\* (\S+), extracted by \w+\s*$")
@@ -215,8 +221,17 @@ def source(run, spec, corner):
     that the run gave it."""
     bench = spec["figure"].split(".")[0]
     value = run.values.get((spec["name"], corner))
-    if bench in MODEL_BENCHES:
-        return "model" if value else ""
+    if bench in MODEL_BENCHES and spec["figure"] not in COLUMN_FIGURES:
+        if not value:
+            return ""
+        if spec["figure"] in COMPARED_FIGURES:
+            return "model against " + column_source(run, bench, corner, value, spec["name"])
+        return "model"
+    return column_source(run, bench, corner, value, spec["name"])
+
+
+def column_source(run, bench, corner, value, name):
+    """Schematic or extracted, from the cells that the run gave the bench."""
     if value and value.netlist == "layout":
         return "extracted layout"
     folders = [run.spec / bench / corner, *sorted((run.spec / bench).glob(f"{corner}_sample_*"))]
@@ -224,7 +239,7 @@ def source(run, spec, corner):
     if not netlists:
         if value:
             raise ResultsError(f"{run.spec / bench}: no cells.spice at {corner}, so the source of "
-                               f"{spec['name']} is unknown")
+                               f"{name} is unknown")
         return ""
     extracted = sorted({match.group(1) for path in netlists for line in path.read_text().splitlines()
                         if (match := EXTRACTED.match(line))})
@@ -268,41 +283,98 @@ def row_cells(run, spec):
             ", ".join(found) or "not run", kind(spec), result(run, spec)]
 
 
-# ----------------------------------------------------------------- trimmed bench
+# ----------------------------------------------------------------- command benches
 TRIMMED = (
     ("cinj_ff", "Cinj measured, fF"),
     ("trim_chosen", "Trim chosen by the tester's search"),
     ("gain_before_e_per_lsb", "Gain at trim 8, e-/LSB"),
     ("gain_e_per_lsb", "Gain at the chosen trim, e-/LSB"),
-    ("first_transition_e", "Transition 1, e-"),
-    ("first_transition_bracket_e", "Transition 1, width of its bracket, e-"),
-    ("last_transition_e", "Transition 15, e-"),
-    ("last_transition_bracket_e", "Transition 15, width of its bracket, e-"),
-    ("last_transition_scattered", "Transition 15 kept as a scattered band (1 = yes)"),
-    ("column_runs", "Column runs of the search"),
+    ("vsh_step_mv", "VSH step per 100 e- over the code centres, mV"),
+    ("column_runs", "Column runs"),
+)
+
+MODEL = (
+    ("cinj_ff", "Cinj, fF"),
+    ("diode_capacitance_ff", "DIODE capacitance, fF"),
+    ("pixel_gain", "Pixel gain"),
+    ("clamp_division", "Clamp division"),
+    ("sh_gain", "S/H gain"),
+    ("front_step_mv", "Front-end step per 100 e-, mV"),
+    ("front_intercept_mv", "Front-end intercept, mV"),
+    ("vsh_zero_mv", "Zero of VSH less VZ, mV"),
+    ("comparator_offset_mv", "Comparator offset, mV"),
+    ("dac_lsb_trim8_mv", "DAC LSB at trim 8, mV"),
+    ("trim_step_min_pct", "Smallest trim step, %"),
+    ("trim_step_max_pct", "Largest trim step, %"),
+    ("enc_front_e", "Front-end ENC (.noise estimate), e-"),
+    ("preamplifier_gain", "Preamplifier gain"),
+    ("comparator_noise_mv", "Comparator noise (.noise estimate), mV"),
+    ("comparator_ktc_mv", "Comparator kT/C, mV"),
+    ("noise_e", "Noise of one conversion (estimate), e-"),
+    ("sigma_cinj_pct", "Sigma of Cinj, %"),
+    ("sigma_diode_capacitance_pct", "Sigma of DIODE capacitance, %"),
+    ("sigma_pixel_gain_pct", "Sigma of pixel gain, %"),
+    ("sigma_clamp_division_pct", "Sigma of clamp division, %"),
+    ("sigma_sh_gain_pct", "Sigma of S/H gain, %"),
+    ("sigma_front_step_pct", "Sigma of front-end step, %"),
+    ("sigma_zero_mv", "Sigma of the zero, mV"),
+    ("sigma_comparator_offset_mv", "Sigma of comparator offset, mV"),
+    ("sigma_ladder_unit_pct", "Sigma of a ladder unit, %"),
+    ("sigma_ladder_span_pct", "Sigma of the ladder span at trim 8, %"),
+    ("trim_chosen", "Trim chosen by the tester on the column"),
+    ("first_transition_e", "Transition 1 on the column, e-"),
+    ("last_transition_e", "Transition 15 on the column, e-"),
+    ("model_first_transition_e", "Transition 1 of the model, e-"),
+    ("model_last_transition_e", "Transition 15 of the model, e-"),
+    ("column_gain_e_per_lsb", "Gain of the column, e-/LSB"),
+    ("model_gain_e_per_lsb", "Gain of the model, e-/LSB"),
+    ("gain_error_pct", "Model against column, %"),
+    ("gain_sigma_pct", "Gain spread after trim, 1000 model columns, %"),
+    ("gain_sigma_noiseless_pct", "The same without reading noise, %"),
+    ("columns_meeting_pct", "Model columns meeting gain and DNL, %"),
+    ("column_runs", "Column runs"),
 )
 
 
-def trimmed_rows(run):
-    """Figures that the trimmed bench prints at each corner, from its command.log."""
+def bench_rows(run, bench, names):
+    """Figures that a command bench prints at each corner, from its command.log."""
     from benches.simulate import SimulationError, parse_figures
 
     figures = {}
     for corner in CORNERS:
-        log = run.spec / "trimmed" / corner / "command.log"
+        log = run.spec / bench / corner / "command.log"
         if log.is_file():
             try:
                 figures[corner] = parse_figures(log.read_text())
             except SimulationError as error:
                 raise ResultsError(f"{log}: {error}") from None
     rows = []
-    for name, label in TRIMMED:
+    for name, label in names:
         cells = []
         for corner in CORNERS:
             value = figures.get(corner, {}).get(name)
             cells.append("not run" if value is None else f"{value:.5g}")
         rows.append([f"{label} ({name})", *cells])
     return rows
+
+
+def trimmed_rows(run):
+    return bench_rows(run, "trimmed", TRIMMED)
+
+
+# ----------------------------------------------------------------- power
+def power_sentence(run):
+    """Column power, the logic's power and their sum, from one run at typical."""
+    column = run.values.get(("column_power", "typical"))
+    logic = run.values.get(("logic_power", "typical"))
+    if column is None or logic is None:
+        missing = [name for name, value in (("column_power", column), ("logic_power", logic)) if value is None]
+        return f"The power sum is not given, because the run has no {' or '.join(missing)} figure."
+    return (f"The analog column draws {column.number:.1f} uW at typical with a 10 MHz clock "
+            f"(column_power, transistors in ngspice, logic left out), and the SAR logic "
+            f"{logic.number:.1f} uW (logic_power, the flow's power report at its fast corner "
+            f"with default switching activity), {column.number + logic.number:.1f} uW together "
+            f"against the specification's 200 uW for the column.")
 
 
 # ----------------------------------------------------------------- writers
@@ -328,7 +400,7 @@ def readme_section(command, run, specifications):
         found = sorted({source(run, spec, corner) for corner in CORNERS} - {""})
         lines.append("| " + " | ".join([spec.get("about", spec["name"]), limit(spec), worst, where,
                                           ", ".join(found) or "not run", kind(spec), result(run, spec)]) + " |")
-    return "\n".join(lines + ["", README_END])
+    return "\n".join(lines + ["", power_sentence(run), "", README_END])
 
 
 def write(command, runs, out=OUT, readme=README):
@@ -351,9 +423,13 @@ def write(command, runs, out=OUT, readme=README):
             path.write_text(rst_table(command, run, [row_cells(run, spec) for spec in members]))
             written.append(path)
         if run.name == "dulsar":
-            path = out / "dulsar_trimmed.rst"
-            path.write_text(rst_table(command, run, trimmed_rows(run), header=("Figure", *CORNERS)))
+            path = out / "dulsar_power.rst"
+            path.write_text(f".. Generated by `{command}`; do not edit.\n\n{run.sentence()} {power_sentence(run)}\n")
             written.append(path)
+            for bench, names in (("trimmed", TRIMMED), ("model", MODEL)):
+                path = out / f"dulsar_{bench}.rst"
+                path.write_text(rst_table(command, run, bench_rows(run, bench, names), header=("Figure", *CORNERS)))
+                written.append(path)
         if run.name == "dulsar" and readme:
             readme = Path(readme)
             text = readme.read_text()
