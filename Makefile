@@ -12,7 +12,7 @@ TIMING  := $(BUILD)/row_timing.sp
 LAYOUT  := $(BUILD)/layout/comparator_core.gds
 comma   := ,
 
-.PHONY: all timing cosim layout layout-png logic flow demo test pytest signoff sweep model-runs linearity yield tables crossings doc clean
+.PHONY: all timing cosim layout layout-png logic flow demo test pytest signoff sweep model-runs linearity yield edges tables crossings doc clean
 
 all: timing cosim layout
 
@@ -112,6 +112,9 @@ linearity: model-runs
 
 yield: model-runs
 	$(PYTHON) benches/model_records.py yield $(MODEL_RUN) doc/model/yield.txt
+
+edges: model-runs
+	$(PYTHON) benches/model_records.py edges $(MODEL_RUN) doc/model/edges
 
 # ----------------------------------------------------------------- generated tables
 tables:

@@ -67,8 +67,7 @@ def commit():
 
 def heading(kind, folder):
     return [f"# benches/model_records.py {kind} from `make {kind}` at commit {commit()}",
-            f"# model parameters from the model bench's runs in {folder}, one at each corner",
-            "# (`signoff sim signoff/dulsar.toml model --corner typical,slow_cold,fast_hot`)"]
+            f"# model parameters from the model bench's runs in {folder}, one at each corner"]
 
 
 # ----------------------------------------------------------------- linearity
@@ -138,15 +137,39 @@ def array_yield(runs, folder):
     return lines
 
 
+def worst_columns(runs, folder):
+    """The drawn column with the worst |DNL| at each corner, as `code charge_e` lines."""
+    records = {}
+    for corner in CORNERS:
+        parameters, spreads, _, _ = runs[corner]
+        drawn = model.trimmed_population(parameters, spreads, SPREAD_COLUMNS, ARRAY_SEED, noise=False)
+        index, worst = max(enumerate(drawn), key=lambda item: abs(item[1].dnl_worst))
+        lines = heading("edges", folder)
+        lines += [f"# {corner}: of {SPREAD_COLUMNS} columns drawn with seed {ARRAY_SEED} and trimmed by the "
+                  f"tester's search without reading noise, column {index} has the worst |DNL|, "
+                  f"{abs(worst.dnl_worst):.3f} LSB, at trim {worst.trim}",
+                  "# code charge_e"]
+        lines += [f"{code} {place:.2f}" for code, place in enumerate(worst.places, start=1)]
+        records[corner] = lines
+    return records
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=("linearity", "yield"))
+    parser.add_argument("kind", choices=("linearity", "yield", "edges"))
     parser.add_argument("runs", help="folder that holds the model bench's runs")
     parser.add_argument("output")
     arguments = parser.parse_args()
     runs = load_runs(arguments.runs)
     folder = Path(arguments.runs).resolve()
     shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    if arguments.kind == "edges":
+        output = Path(arguments.output)
+        output.mkdir(parents=True, exist_ok=True)
+        for corner, lines in worst_columns(runs, shown).items():
+            (output / f"{corner}.txt").write_text("\n".join(lines) + "\n")
+            print(f"wrote {output / corner}.txt")
+        return 0
     lines = (linearity if arguments.kind == "linearity" else array_yield)(runs, shown)
     output = Path(arguments.output)
     output.parent.mkdir(parents=True, exist_ok=True)

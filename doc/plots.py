@@ -208,8 +208,7 @@ def offset(out, run):
 
 
 def dnl_inl(paths, out, footer):
-    """DNL and INL from a transition file per corner ({corner: path}); the
-    datasheet has no such plot yet."""
+    """DNL and INL from a transition file per corner ({corner: path})."""
     plt = pyplot()
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 4.6), dpi=100, sharex=True)
     for corner, path in paths.items():
@@ -240,8 +239,11 @@ def main(arguments):
         raise SystemExit(__doc__)
     try:
         run = dulsar_run(arguments)
+        edges = {corner: ROOT / "doc" / "model" / "edges" / f"{corner}.txt" for corner in results.CORNERS}
         for path in (transfer(ROOT / "doc" / "transfer.png"), trim(ROOT / "doc" / "trim.png", run),
-                     offset(ROOT / "doc" / "offset.png", run)):
+                     offset(ROOT / "doc" / "offset.png", run),
+                     dnl_inl(edges, ROOT / "doc" / "dnl_inl.png",
+                             "doc/plots.py from doc/model/edges (make edges): worst-DNL model column of 1000")):
             print(f"wrote {path}")
     except (PlotError, results.ResultsError) as error:
         raise SystemExit(f"plots.py: {error}") from None

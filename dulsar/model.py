@@ -386,8 +386,8 @@ class Trimmed:
 def trim_column(column: Column, cinj_f: float) -> Trimmed:
     """The tester's own search run on the model, then its transitions at that trim.
 
-    A noisy reading can make the two test charges read in falling order, which
-    the tester rejects as a reversed input, so the column stays untrimmed.
+    A pair that reads in falling order at every reading is rejected by the
+    tester as a reversed input, so the column stays untrimmed.
     """
     try:
         result = tester.search_trim(column.read, cinj_f)
