@@ -908,3 +908,15 @@ the charge-to-voltage curve.
 
 Fix: the front end is the line through its readings at 100 and 1500 e-,
 with its intercept, and the zero enters as an offset.
+
+9.4 Front-end readings lost in a loop
+-------------------------------------
+
+When the model's front-end deck took its reading times from the row timing,
+its first version read the rows in a loop, and the model bench stopped with
+a DIODE step of zero (model bench, typical).
+
+Cause: a measure named after a saved node (diode, col, vsh, vz) replaces
+that node's waveform, so every later row read nothing.
+
+Fix: each row's readings are measured under names of their own.
