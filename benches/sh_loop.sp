@@ -49,7 +49,10 @@ Xdelay_xfer  XFER     XFER_LATE VSS sky130_fd_pr__res_high_po w=0.35 l=92
 Xslow_xfer   XFER_LATE VSS      sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 Xsample_a    SUM PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 Xsample_b    SUM PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-Xfeedback    SUM VSH   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+Xfeedback    SUM FEEDBACK sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+Xfeedback_zero VZ  AZ_ZERO   FEEDBACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xfeedback_xfer VSH XFER_LATE FEEDBACK VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfeedback_hold VSH HOLD      FEEDBACK VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xzero        VSH AZ_ZERO SUM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xzero_ref    VZ  AZ_ZERO REF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xdelay_zero  AZ_SH    AZ_ZERO   VSS sky130_fd_pr__res_high_po w=0.35 l=92
@@ -61,7 +64,8 @@ Xreplica_c   REF VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 Cw_plate     PLATE VSS 8f
 Cw_sum       SUM   VSS 3f
 Cw_ref       REF   VSS 3f
-Cw_out       VSH   VSS 5f
+Cw_feedback  FEEDBACK VSS 5f
+Cw_out       VSH   VSS 3f
 
 * ---------------------------------------------------------------- loop break
 * The OTA's inverting input is driven through 1 F and fed back through 1 GH, so

@@ -32,7 +32,7 @@ Xslow_late   AZ_LATE  VSS       sky130_fd_pr__cap_mim_m3_1 w=12 l=12      $ 300 
 * ---------------------------------------------------------------- capacitors
 Xsample_a    SUM PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cs, 2 x 50 fF
 Xsample_b    SUM PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-Xfeedback    SUM VSH   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cf, 50 fF
+Xfeedback    SUM FEEDBACK sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ Cf, 50 fF
 
 * ---------------------------------------------------------------- auto-zero and replica
 * The replica node carries the same capacitance and switch as SUM, so the
@@ -57,11 +57,22 @@ Xfast_zero   AZ_ZERO AZ_ZERO AZ_SH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 * ---------------------------------------------------------------- amplifier
 Xamp         VDD VSS REF SUM VSH BOTA ota
 
+* ---------------------------------------------------------------- feedback plate
+* Cf's bottom plate sits on VZ through auto-zero, so Cf stores the OTA's input
+* offset and VSH carries none of it. It joins VSH on the same phases as the
+* input plate joins VCLAMP: XFER_LATE closes its switch after the zero switches
+* have opened, because a feedback plate joined to VSH while the zero switch still
+* conducts would empty Cf. HOLD opens it before the zero switches close again.
+Xfeedback_zero VZ  AZ_ZERO   FEEDBACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as zero
+Xfeedback_xfer VSH XFER_LATE FEEDBACK VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as plate_xfer
+Xfeedback_hold VSH HOLD      FEEDBACK VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as plate_hold
+
 * ---------------------------------------------------------------- wire loads
 Cw_col       COL   VSS 60f $ estimated wire load, column line
 Cw_plate     PLATE VSS 8f  $ estimated wire load, Cs bottom plates and routing
 Cw_sum       SUM   VSS 3f  $ estimated wire load, summing node
 Cw_ref       REF   VSS 3f  $ estimated wire load, replica node
-Cw_out       VSH   VSS 5f  $ estimated wire load, Cf bottom plate
+Cw_feedback  FEEDBACK VSS 5f $ estimated wire load, Cf bottom plate
+Cw_out       VSH   VSS 3f  $ estimated wire load, output routing
 
 .ends sample_hold
