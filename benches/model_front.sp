@@ -65,33 +65,35 @@ echo "cinj_ff = $&cinj_ff"
 * ---------------------------------------------------------------- readings
 * Row r reads DIODE, OUT and COL just before AZ_SH falls and VSH in hold,
 * 150 ns before the next charge arrives. Row 2 reads zero charge.
+* A measure named after a saved node (diode, col, vsh, vz) replaces that node's
+* waveform, so every later row read nothing and its step came out zero.
 let k = 2
 while k < 5
   let before = k * row + (az_sh_last + 1) * clock_ns * 1e-9 - 10e-9
   let held = k * row + inject_ns * 1e-9 - 150e-9
-  meas tran diode find v(diode)      at=$&before
-  meas tran out   find v(xpixel.out) at=$&before
-  meas tran col   find v(col)        at=$&before
-  meas tran vsh   find v(vsh)        at=$&held
-  meas tran vz    find v(vz)         at=$&held
+  meas tran diode_at find v(diode)      at=$&before
+  meas tran out_at   find v(xpixel.out) at=$&before
+  meas tran col_at   find v(col)        at=$&before
+  meas tran vsh_at   find v(vsh)        at=$&held
+  meas tran vz_at    find v(vz)         at=$&held
   if k = 2
-    let diode_2 = diode
-    let out_2 = out
-    let col_2 = col
-    let vsh_2 = vsh
-    let vz_2 = vz
+    let diode_2 = diode_at
+    let out_2 = out_at
+    let col_2 = col_at
+    let vsh_2 = vsh_at
+    let vz_2 = vz_at
   end
   if k = 3
-    let diode_3 = diode
-    let out_3 = out
-    let col_3 = col
-    let vsh_3 = vsh
+    let diode_3 = diode_at
+    let out_3 = out_at
+    let col_3 = col_at
+    let vsh_3 = vsh_at
   end
   if k = 4
-    let diode_4 = diode
-    let out_4 = out
-    let col_4 = col
-    let vsh_4 = vsh
+    let diode_4 = diode_at
+    let out_4 = out_at
+    let col_4 = col_at
+    let vsh_4 = vsh_at
   end
   let k = k + 1
 end
