@@ -881,8 +881,25 @@ pair as 15 then 14. The tester took every falling pair as a reversed input.
 
 Fix: a pair that falls is read again, up to three times, and only a pair
 that falls every time is a polarity error. A column without noise, such as
-the transistor column in ngspice, never reads a falling pair, so its search
-is unchanged.
+the transistor column in ngspice, never reads a falling pair.
+
+9.5 Tester's trim set by reading noise
+--------------------------------------
+
+With the falling pairs read again, the model's gain spread after trim grew
+from 3.0 to 3.3 % at typical (model bench). A column whose threshold lies
+within the noise of a test charge was trimmed a step to either side at
+random, each step 3.5 %.
+
+Cause: each trial took the verdict of one reading of the pair.
+
+Fix: a pair that reads within one code of the threshold is read three
+times, and the trial takes the majority's verdict. On the model with the
+S/H's offset stored (note 5.24), the spread fell from 2.40, 1.91 and 2.77 %
+to 2.08, 1.68 and 2.30 % at typical, slow_cold and fast_hot (the model's
+parameters from the model bench at each corner, 1000 columns). On the
+transistor column the search reads three times in the trials that land near
+the threshold.
 
 9.2 Seed after the header ignored
 ---------------------------------

@@ -24,6 +24,10 @@ MAX_TRIALS = 5
 # every time is a polarity error.
 FALLING_READS = 3
 
+# For the same reason a pair that reads within one code of the threshold is
+# read three times, and the trial takes the verdict of the majority.
+NEAR_READS = 3
+
 # A column that the trim can reach reads the lower test charge at code 8 or
 # more at every trim. A code below 7 leaves one code of margin and means a
 # reversed or dead input.
@@ -97,8 +101,7 @@ def search_trim(read: Reader, cinj_f: float) -> TrimResult:
     trials: list[Trial] = []
 
     for _ in range(MAX_TRIALS):
-        codes = read_pair(read, trim)
-        verdict = trial_verdict(codes)
+        codes, verdict = read_trial(read, trim)
         trials.append(Trial(trim, TEST_CHARGES_E, steps, codes, verdict))
         if verdict == "split":
             return TrimResult(trim, tuple(trials), True, f"split at trim {trim}")
@@ -120,6 +123,20 @@ def search_trim(read: Reader, cinj_f: float) -> TrimResult:
     else:
         note = f"no split: crossing lies between trims {high} and {low}, trim {closest} returned"
     return TrimResult(closest, tuple(trials), False, note)
+
+
+def read_trial(read: Reader, trim: int) -> tuple[tuple[int, ...], str]:
+    """Codes and verdict of one trial. Near the threshold the verdict is the
+    majority of NEAR_READS readings, and a three-way tie is a split."""
+    codes = read_pair(read, trim)
+    if not any(THRESHOLD_CODE - 1 <= code <= THRESHOLD_CODE for code in codes):
+        return codes, trial_verdict(codes)
+    readings = [codes] + [read_pair(read, trim) for _ in range(NEAR_READS - 1)]
+    verdicts = [trial_verdict(pair) for pair in readings]
+    verdict = max(set(verdicts), key=verdicts.count)
+    if verdicts.count(verdict) == 1:
+        verdict = "split"
+    return next((pair for pair in readings if trial_verdict(pair) == verdict), codes), verdict
 
 
 def read_pair(read: Reader, trim: int) -> tuple[int, ...]:

@@ -224,10 +224,42 @@ def test_threshold_not_bracketed_raises():
 
 # ---------------------------------------------------------------- reading noise
 def test_pair_falling_once_is_read_again():
-    readings = iter([[15, 14], [14, 15]])
+    readings = iter([[15, 14], [14, 15], [14, 15], [14, 15]])
     result = search_trim(lambda trim, charges: next(readings), CINJ_F)
     assert result.split
     assert result.trim == 8
+
+
+def test_verdict_near_threshold_is_the_majority():
+    readings = iter([[14, 15], [15, 15], [15, 15]] + [[13, 14]] * 9)
+    result = search_trim(lambda trim, charges: next(readings), CINJ_F)
+    assert result.trials[0].verdict == "raise"
+    assert result.trials[0].codes == (15, 15)
+    assert result.trials[1].trim == 12
+
+
+def test_split_reading_outvoted_in_the_other_order():
+    readings = iter([[15, 15], [14, 15], [14, 15]])
+    result = search_trim(lambda trim, charges: next(readings), CINJ_F)
+    assert result.split and result.trim == 8
+    assert result.trials[0].codes == (14, 15)
+
+
+def test_three_way_tie_near_threshold_is_a_split():
+    readings = iter([[15, 15], [14, 14], [14, 15]])
+    result = search_trim(lambda trim, charges: next(readings), CINJ_F)
+    assert result.split and result.trim == 8
+    assert len(result.trials) == 1
+
+
+def test_pair_far_from_threshold_is_read_once():
+    calls = []
+
+    def read(trim, charges):
+        calls.append(trim)
+        return [11, 12] if trim == 8 else [14, 15]
+    search_trim(read, CINJ_F)
+    assert calls[:2] == [8, 4]
 
 
 def test_pair_falling_every_time_raises():
