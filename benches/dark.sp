@@ -14,12 +14,16 @@ pixel dark drift over one frame
 .include "$ROOT/benches/pins.sp"
 
 * ---------------------------------------------------------------- controls
-* Reset off at 1 us, clamp and select off 200 and 300 ns later as in a row. The
-* frame is taken from 2 us, after the kicks of these edges have settled.
-* The S/H holds, so COL carries its line and Cs only.
-Vrst     l_rst   0 pwl(0 {vdd} 1.0u {vdd} 1.001u 0)
-Vclamp   l_clamp 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
-Vsel     l_sel   0 pwl(0 {vdd} 1.3u {vdd} 1.301u 0)
+* Reset off at 1 us, clamp and select off after it as in a row. The frame is
+* taken from 2 us, after the kicks of these edges have settled. The S/H
+* holds, so COL carries its line and Cs only.
+.include "$ROOT/build/row_timing.sp"
+.param reset_off = 1u
+.param clamp_off = {reset_off + (clamp_last - rst_cycle) * clock_ns * 1e-9}
+.param select_off = {reset_off + (sel_last - rst_cycle) * clock_ns * 1e-9}
+Vrst     l_rst   0 pwl(0 {vdd} {reset_off} {vdd} {reset_off + 1n} 0)
+Vclamp   l_clamp 0 pwl(0 {vdd} {clamp_off} {vdd} {clamp_off + 1n} 0)
+Vsel     l_sel   0 pwl(0 {vdd} {select_off} {vdd} {select_off + 1n} 0)
 Vhigh    l_high  0 {vdd}
 Vlow     l_low   0 0
 Xd_rst   l_rst   VSS VSS VDD VDD RST   sky130_fd_sc_hd__buf_2

@@ -31,7 +31,7 @@ Cw_vsh   VSH VSS 110f
 .control
 set num_threads=1
 op
-let margin = vector(13)
+let margin = vector(12)
 let margin[0]  = @m.xpixel.xinput.msky130_fd_pr__nfet_01v8[vds] - @m.xpixel.xinput.msky130_fd_pr__nfet_01v8[vdsat]
 let margin[1]  = @m.xpixel.xload.msky130_fd_pr__pfet_01v8[vds] - @m.xpixel.xload.msky130_fd_pr__pfet_01v8[vdsat]
 let margin[2]  = @m.xsh.xamp.xtail.msky130_fd_pr__pfet_01v8[vds] - @m.xsh.xamp.xtail.msky130_fd_pr__pfet_01v8[vdsat]
@@ -44,7 +44,6 @@ let margin[8]  = @m.xsh.xamp.xcasc_n_d.msky130_fd_pr__nfet_01v8[vds] - @m.xsh.xa
 let margin[9]  = @m.xsh.xamp.xmirror_o.msky130_fd_pr__pfet_01v8[vds] - @m.xsh.xamp.xmirror_o.msky130_fd_pr__pfet_01v8[vdsat]
 let margin[10] = @m.xsh.xamp.xmirror_d.msky130_fd_pr__pfet_01v8[vds] - @m.xsh.xamp.xmirror_d.msky130_fd_pr__pfet_01v8[vdsat]
 let margin[11] = @m.xsh.xamp.xcasc_p_o.msky130_fd_pr__pfet_01v8[vds] - @m.xsh.xamp.xcasc_p_o.msky130_fd_pr__pfet_01v8[vdsat]
-let margin[12] = @m.xsh.xamp.xcasc_p_d.msky130_fd_pr__pfet_01v8[vds] - @m.xsh.xamp.xcasc_p_d.msky130_fd_pr__pfet_01v8[vdsat]
 let margin = 1000*margin
 print margin
 let margin_min = vecmin(margin)

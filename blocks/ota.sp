@@ -17,12 +17,14 @@ Xcasc_n_o  OUT     VCN    FOLD_O VSS  sky130_fd_pr__nfet_01v8 w=4  l=1  ad=1.16 
 Xcasc_n_d  MIRROR  VCN    FOLD_D VSS  sky130_fd_pr__nfet_01v8 w=4  l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to casc_n_o
 
 * ---------------------------------------------------------------- PMOS mirror load
-* Cascode gates sit at VSS. The PMOS threshold (1.1 V at slow_cold) leaves the
-* mirror devices 0.3 V or more at every corner.
+* The output cascode's gate sits at VSS. The PMOS threshold (1.1 V at
+* slow_cold) leaves mirror_o 0.3 V or more at every corner. The diode side has
+* no cascode: one with its gate at VSS ran out of saturation wherever the
+* supply exceeds about twice the PMOS gate voltage (121 mV at fast_hot). The
+* systematic offset of the unequal drains is stored on Cf with the rest.
 Xmirror_o  TOP_O   MIRROR VDD    VDD  sky130_fd_pr__pfet_01v8 w=2  l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, gm/ID 15 at 0.5 uA/um, small gate for a mirror pole near 150 MHz (gmid_pfet_typical.csv)
-Xmirror_d  TOP_D   MIRROR VDD    VDD  sky130_fd_pr__pfet_01v8 w=2  l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to mirror_o
+Xmirror_d  MIRROR  MIRROR VDD    VDD  sky130_fd_pr__pfet_01v8 w=2  l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to mirror_o
 Xcasc_p_o  OUT     VSS    TOP_O  VDD  sky130_fd_pr__pfet_01v8 w=2  l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcasc_p_d  MIRROR  VSS    TOP_D  VDD  sky130_fd_pr__pfet_01v8 w=2  l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- cascode bias
 * VCN sits one resistor drop above the sink gate, so the sinks keep about 0.15 V.
