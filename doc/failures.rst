@@ -702,6 +702,76 @@ the dummy's extra charge.
 Fix: the dummy equals the clamp (W 0.42 um). front_gain then reads +2.7,
 +2.7 and +0.8 mV at typical, slow_cold and fast_hot.
 
+5.24 Zero of VSH spread by the OTA's offset
+-------------------------------------------
+
+The model bench's six mismatch samples of the front end gave the level of
+VSH at zero charge a spread of 9.5, 8.1 and 10.4 mV sigma at typical,
+slow_cold and fast_hot, about 40 e- on every transition, and the tester's
+trim at code 15 turned it into 3.3 % sigma of gain error (model bench, 1000
+columns). Each device's threshold shifted by its own sigma, one at a time,
+gave 5.8 mV from the OTA (input pair 4.2, PMOS mirror 3.8, folding sinks
+1.5 mV) and 5.0 mV from the pixel's reset switches and their dummy, with
+0.4 mV from the S/H's switches (typical, schematic).
+
+Cause: the auto-zero shorted VSH to SUM, so Cf held no charge and the OTA's
+input offset reached VSH once.
+
+Fix: Cf's bottom plate sits on VZ through the auto-zero and joins VSH on the
+same phases as the input plate joins VCLAMP, so Cf stores the offset. The
+three new switches are copies of existing ones. The spread fell to 5.2, 2.7
+and 5.3 mV sigma, and every front-end row stayed met at the three corners
+(model and front-end benches, schematic).
+
+5.25 Reset kick read as signal
+------------------------------
+
+With the OTA's offset stored, the pixel's reset switches gave nearly all of
+the remaining spread of the zero (5.0 mV sigma at typical).
+
+Cause: under mismatch the reset switches and their dummy no longer cancel
+each other's charge, and the output node settles in about 96 ns. The clamp
+opened 200 ns after reset, while about 12 % of the kick was still arriving,
+so the rest was read as signal.
+
+Fix: the clamp is held one cycle longer and opens with SEL, 300 ns after
+reset (the spread at typical fell to 1.35 mV in the per-device runs). Every
+front-end row and the convert bench stayed met.
+
+5.26 OTA cascode out of saturation at fast_hot
+----------------------------------------------
+
+The headroom bench, run at fast_hot while the S/H was changed, gave the
+OTA's diode-side PMOS cascode a margin of -121 mV. The headroom row was held
+at slow_cold alone, on the belief that headroom is smallest there, so no run
+had judged it at fast_hot.
+
+Cause: with its gate at VSS the cascode's source sits one PMOS gate voltage
+above ground, while the mirror's diode holds its drain one gate voltage
+below the supply. Above a supply of about twice the gate voltage (1.98 V
+with ff devices at 85 C) the drain is above the source.
+
+Fix: the diode side has no cascode, and the headroom row is held at every
+corner (smallest margin 30.7 mV, the folding sinks at fast_hot). The
+systematic offset of the mirror's unequal drains is stored on Cf with the
+rest. The S/H loop's phase margin stayed at 71 deg or more.
+
+5.27 Mismatch draws moved by new devices
+----------------------------------------
+
+A first version of the S/H change placed its new switches ahead of the
+amplifier in the netlist, and the same six seeds then gave other OTA
+offsets (seed 106: 8.8 mV before, -12.0 mV after), so the before and after
+figures compared different dies.
+
+Cause: the kit draws each device's mismatch in netlist order.
+
+Fix: the new switches follow the amplifier. The same seeds then give the
+same OTA offsets to within 0.04 mV. A deck run outside the sign-off command
+also draws other dies from a seed, because the command's own start-up file
+sets ngspice's behaviour, so samples are compared only within one deck
+version and one command.
+
 6 Layout
 ========
 
