@@ -11,7 +11,9 @@ through it by hand with the kit's model parameters, and reported only faults
 that they could show with a failing case. A second reading of the plan added
 four cases (11 to 14). A review of the first whole column on transistors,
 run away from the code centres and over a whole integration time, added
-cases 15 to 21. The plan was changed as listed below, and no limit of the
+cases 15 to 21. The yield model's mismatch samples and a run of the front
+end's benches beyond the corners that their rows named added cases 22 to
+24. The plan was changed as listed below, and no limit of the
 specification was changed.
 
 2 Findings
@@ -204,3 +206,29 @@ run that covers it.
      - The datasheet describes the reset as drawn: two LVT PMOS fingers
        around a half-size dummy.
      - datasheet section 4.1
+   * - 22
+     - Six mismatch samples of the front end put VSH's zero 9.5 mV sigma
+       from its nominal level at typical (about 40 e- on every transition).
+       The tester's trim at code 15 turns it into 3.3 % sigma of gain error
+       over 1000 model columns.
+     - misses a stretch row, shifts every transition from die to die
+     - Cf's bottom plate sits on VZ through the auto-zero, so Cf stores the
+       OTA's offset, and the clamp opens 300 ns after the reset, when the
+       reset's kick has settled.
+     - model bench (gain_spread_model, sigma of the zero), front-end rows
+   * - 23
+     - At fast_hot the OTA's diode-side PMOS cascode, gate at VSS, is 121 mV
+       out of saturation. The headroom row was held at slow_cold alone.
+     - degrades the OTA's mirror at a sign-off corner
+     - The diode side has no cascode, and the headroom row holds at every
+       corner.
+     - headroom bench (headroom, every corner)
+   * - 24
+     - One conversion carries 25 to 30 e- of noise, as much as each test
+       charge's distance from the threshold, so single readings decide the
+       tester's trim at random near the threshold and can read the pair in
+       falling order.
+     - rejects sound dies, widens the gain spread
+     - A falling pair is read again, and a pair within one code of the
+       threshold is read three times and takes the majority's verdict.
+     - tester tests (reading noise), model bench (gain_spread_model)
