@@ -896,6 +896,20 @@ deck did not set to the row.
 Fix: the waveform ends at one row and is low outside the four strobes of
 the search cycles, both taken from the row timing.
 
+7.3 Planted fault no longer applying
+------------------------------------
+
+After the S/H's Cf gained its own bottom-plate node, the sign-off run ended
+in a failure of the faults check: the patch of the doubled-Cf fault no
+longer applied.
+
+Cause: a planted fault is a patch of the circuit's text, and the line that it
+changes had changed.
+
+Fix: the patch was made again against the new line and checked on a copy,
+where the front end's step fell to 10.8 to 11.9 mV and its row failed at
+every corner.
+
 8 Logic
 =======
 
