@@ -37,6 +37,10 @@ MODEL_BENCHES = ("model",)
 COLUMN_FIGURES = ("model.first_transition_e", "model.last_transition_e", "model.column_gain_e_per_lsb")
 COMPARED_FIGURES = ("model.gain_error_pct",)
 
+# The logic's command benches simulate no analog block.
+LOGIC_SOURCES = {"sar_bench": "RTL in Verilator", "sar_reset": "RTL in Icarus",
+                 "sar_flow": "routed logic (OpenROAD)"}
+
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 EXTRACTED = re.compile(r"^\* (\S+), extracted by \w+\s*$")
@@ -221,6 +225,8 @@ def source(run, spec, corner):
     that the run gave it."""
     bench = spec["figure"].split(".")[0]
     value = run.values.get((spec["name"], corner))
+    if bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[bench] if value else ""
     if bench in MODEL_BENCHES and spec["figure"] not in COLUMN_FIGURES:
         if not value:
             return ""
@@ -372,8 +378,8 @@ def power_sentence(run):
         return f"The power sum is not given, because the run has no {' or '.join(missing)} figure."
     return (f"The analog column draws {column.number:.1f} uW at typical with a 10 MHz clock "
             f"(column_power, transistors in ngspice, logic left out), and the SAR logic "
-            f"{logic.number:.1f} uW (logic_power, the flow's power report at its fast corner "
-            f"with default switching activity), {column.number + logic.number:.1f} uW together "
+            f"{logic.number:.1f} uW (logic_power, the larger of the flow's power reports at its "
+            f"slow and fast corners, with default switching activity), {column.number + logic.number:.1f} uW together "
             f"against the specification's 200 uW for the column.")
 
 

@@ -169,3 +169,9 @@ def test_power_sum_without_logic_says_so():
     run = SimpleNamespace(values={("column_power", "typical"): results.Value(95.4, "", "schematic")})
     sentence = results.power_sentence(run)
     assert "not given" in sentence and "logic_power" in sentence
+
+
+def test_logic_rows_name_their_tool():
+    run = SimpleNamespace(values={("logic_bench", "typical"): results.Value(0, "", "configured")})
+    assert results.source(run, {"name": "logic_bench", "figure": "sar_bench.failures"}, "typical") == "RTL in Verilator"
+    assert results.source(run, {"name": "flow_violations", "figure": "sar_flow.route_violations"}, "typical") == ""
