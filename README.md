@@ -80,9 +80,9 @@ the search (logic testbench) and a dropped via on a storage capacitor
 
 What is not met stands in `signoff/pending`, which CI prints: the
 specification's requirement that the residual offset come from switch
-injection alone (the drawn latch's offset over the gain dominates it), the
-model's gain spread after trim (the zero of VSH spreads under mismatch), and
-two rows missed beyond the three corners.
+injection alone (the drawn latch's offset over the gain dominates it), and
+the pixel's reset-loop phase margin at one crossing beyond the three corners
+(ss, -40 C, 1.98 V).
 
 ## Tools
 
