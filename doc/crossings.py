@@ -14,6 +14,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import results
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = {
     "slow_cold_high_supply": "ss, -40 C, 1.98 V",
@@ -35,16 +37,7 @@ def rows(config):
 
 
 def limit(spec):
-    unit = spec.get("unit", "")
-    if "min" in spec and "max" in spec:
-        text = f"{spec['min']:g} to {spec['max']:g}"
-    elif "min" in spec:
-        text = f"at least {spec['min']:g}"
-    elif "max" in spec:
-        text = f"at most {spec['max']:g}"
-    else:
-        text = "printed"
-    return f"{text} {unit}".strip() + (" (stretch)" if spec.get("stretch") else "")
+    return results.limit(spec) + (" (stretch)" if spec.get("stretch") else "")
 
 
 def statuses(table):
