@@ -735,8 +735,11 @@ opened 200 ns after reset, while about 12 % of the kick was still arriving,
 so the rest was read as signal.
 
 Fix: the clamp is held one cycle longer and opens with SEL, 300 ns after
-reset (the spread at typical fell to 1.35 mV in the per-device runs). Every
-front-end row and the convert bench stayed met.
+reset. Every front-end row and the convert bench stayed met. With note 5.26
+as well, the six samples of the model bench give the zero 1.1, 1.0 and
+2.2 mV sigma at typical, slow_cold and fast_hot, and the gain spread after
+trim over 1000 model columns is 1.5, 1.5 and 1.7 % (sign-off run, model
+bench).
 
 5.26 OTA cascode out of saturation at fast_hot
 ----------------------------------------------
