@@ -52,6 +52,10 @@ class PolarityError(TesterError):
     """Codes do not rise with injected charge."""
 
 
+class FallingError(PolarityError):
+    """The higher test charge reads a lower code than the lower one."""
+
+
 class LogError(TesterError):
     """A production log line is garbled, repeated or missing."""
 
@@ -136,7 +140,7 @@ def read_trial(read: Reader, trim: int) -> tuple[tuple[int, ...], str]:
     verdict = max(set(verdicts), key=verdicts.count)
     if verdicts.count(verdict) == 1:
         verdict = "split"
-    return next((pair for pair in readings if trial_verdict(pair) == verdict), codes), verdict
+    return readings[verdicts.index(verdict)], verdict
 
 
 def read_pair(read: Reader, trim: int) -> tuple[int, ...]:
@@ -144,8 +148,8 @@ def read_pair(read: Reader, trim: int) -> tuple[int, ...]:
     for attempt in range(1, FALLING_READS + 1):
         try:
             return checked_codes(read(trim, TEST_CHARGES_E), trim)
-        except PolarityError as error:
-            if attempt == FALLING_READS or "fall" not in str(error):
+        except FallingError:
+            if attempt == FALLING_READS:
                 raise
 
 
@@ -159,7 +163,7 @@ def checked_codes(codes: Sequence[int], trim: int) -> tuple[int, ...]:
 
     lower, upper = codes
     if upper < lower:
-        raise PolarityError(f"trim {trim}: codes fall with charge ({lower} then {upper})")
+        raise FallingError(f"trim {trim}: codes fall with charge ({lower} then {upper})")
     if lower < LOWEST_PLAUSIBLE_CODE:
         raise PolarityError(
             f"trim {trim}: {TEST_CHARGES_E[0]:g} e- reads code {lower}, far below "
