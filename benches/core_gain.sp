@@ -39,8 +39,10 @@ Rtap      tap      inn  60k
 Ctap      inn      0    20f
 
 * ---------------------------------------------------------------- core and its load
-Xdut  vdd 0 inp inn vcmp vcml az az_b rel0 rel1 rel2 latch ibias decision_p decision_n comparator_core
-Xload vdd 0 decision_p decision_n az cmp comparator_logic
+* The offset steps stay at rest, so the gain is the one the first search step sees.
+Xdut  vdd 0 inp inn vcmp vcml az az_b rel0 rel1 rel2 latch ibias decision_p decision_n
++     0 0 0 0 0 0 0 0 0 0 comparator_core
+Xload vdd 0 decision_p decision_n rel2 cmp comparator_logic
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 * comparator_logic.sp    latch buffers, SR latch, output inverter
 * ============================================================================
 
-.subckt comparator_logic VDD VSS DECISION_P DECISION_N AZ CMP
+.subckt comparator_logic VDD VSS DECISION_P DECISION_N REL2 CMP
 
 * ---------------------------------------------------------------- latch output buffers
 Xbuffer_p_n set_p DECISION_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter 0.42/0.84 (delay_typical.csv)
@@ -20,9 +20,12 @@ Xnor_p_nb state_p state_n VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 Xnor_p_pa series_p set_n  VDD    VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 Xnor_p_pb state_p state_n series_p VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
-* Auto-zero clears the SR latch, so it never rests in its metastable point
-* (and its crowbar current) after power-up.
-Xclear    state_p AZ      VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ overpowers the 1.26 um series pull-up
+* The SR latch is cleared while the latch-input clamps are closed, so it never
+* rests in its metastable point (and its crowbar current) after power-up. AZ
+* can't clear it, because the offset search decides while AZ is high.
+Xclear_inv_n clear   REL2    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter 0.42/0.84 (delay_typical.csv)
+Xclear_inv_p clear   REL2    VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xclear    state_p clear   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ overpowers the 1.26 um series pull-up
 
 * ---------------------------------------------------------------- output inverter
 Xout_n CMP state_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter 0.42/0.84 (delay_slow_cold.csv)
