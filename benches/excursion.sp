@@ -36,11 +36,15 @@ Cheld     vsh       0   100f
 Ain [trim3 trim0 trim0 trim0 cmp_logic start rst_n clk]
 +   [in7 in6 in5 in4 in3 in2 in1 in0] sar_input
 Alogic [in7 in6 in5 in4 in3 in2 in1 in0]
-+   [q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] sar_logic
-Aout [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23]
++   [q33 q32 q31 q30 q29 q28 q27 q26 q25 q24
++    q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] sar_logic
+Aout [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23
++    q24 q25 q26 q27 q28 q29 q30 q31 q32 q33]
 +   [l_sel l_rst l_clamp l_az_sh l_xfer l_hold l_az l_rel0 l_rel1 l_rel2 l_latch
 +    l_code0 l_code1 l_code2 l_code3 l_trim0 l_trim1 l_trim2 l_trim3
-+    l_dout0 l_dout1 l_dout2 l_dout3 l_valid] sar_output
++    l_dout0 l_dout1 l_dout2 l_dout3 l_valid
++    l_step_p0 l_step_p1 l_step_p2 l_step_p3 l_step_p4
++    l_step_n0 l_step_n1 l_step_n2 l_step_n3 l_step_n4] sar_output
 .model sar_input  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model sar_output dac_bridge out_low=0 out_high={vdd}
 .model sar_logic  d_cosim simulation="$ROOT/build/sar_cosim.so"
@@ -53,6 +57,16 @@ Xd_rel0   l_rel0  0 0 vdd vdd rel0      sky130_fd_sc_hd__buf_2
 Xd_rel1   l_rel1  0 0 vdd vdd rel1      sky130_fd_sc_hd__buf_2
 Xd_rel2   l_rel2  0 0 vdd vdd rel2      sky130_fd_sc_hd__buf_2
 Xd_latch  l_latch 0 0 vdd vdd latch     sky130_fd_sc_hd__buf_2
+Xd_sp4    l_step_p4 0 0 vdd vdd step_p4 sky130_fd_sc_hd__buf_2
+Xd_sp3    l_step_p3 0 0 vdd vdd step_p3 sky130_fd_sc_hd__buf_2
+Xd_sp2    l_step_p2 0 0 vdd vdd step_p2 sky130_fd_sc_hd__buf_2
+Xd_sp1    l_step_p1 0 0 vdd vdd step_p1 sky130_fd_sc_hd__buf_2
+Xd_sp0    l_step_p0 0 0 vdd vdd step_p0 sky130_fd_sc_hd__buf_2
+Xd_sn4    l_step_n4 0 0 vdd vdd step_n4 sky130_fd_sc_hd__buf_2
+Xd_sn3    l_step_n3 0 0 vdd vdd step_n3 sky130_fd_sc_hd__buf_2
+Xd_sn2    l_step_n2 0 0 vdd vdd step_n2 sky130_fd_sc_hd__buf_2
+Xd_sn1    l_step_n1 0 0 vdd vdd step_n1 sky130_fd_sc_hd__buf_2
+Xd_sn0    l_step_n0 0 0 vdd vdd step_n0 sky130_fd_sc_hd__buf_2
 Xd_c0     l_code0 0 0 vdd vdd code0     sky130_fd_sc_hd__buf_2
 Xd_c1     l_code1 0 0 vdd vdd code1     sky130_fd_sc_hd__buf_2
 Xd_c2     l_code2 0 0 vdd vdd code2     sky130_fd_sc_hd__buf_2
@@ -73,7 +87,8 @@ Xi_t3     l_trim3 0 0 vdd vdd trimq3_b  sky130_fd_sc_hd__inv_2
 * ---------------------------------------------------------------- DAC, comparator and wire loads
 Xdac      0 vz vfs code3 code2 code1 code0 code3_b code2_b code1_b code0_b
 +         trimq3 trimq2 trimq1 trimq0 trimq3_b trimq2_b trimq1_b trimq0_b vdac dac
-Xdut      vdd 0 vsh vdac vcmp vcml cmp az rel0 rel1 rel2 latch ibias az_b comparator
+Xdut      vdd 0 vsh vdac vcmp vcml cmp az rel0 rel1 rel2 latch ibias az_b
++         step_p4 step_p3 step_p2 step_p1 step_p0 step_n4 step_n3 step_n2 step_n1 step_n0 comparator
 Cw_vsh    vsh  0 10f
 Cw_dac    vdac 0 10f
 
@@ -90,7 +105,7 @@ let half = supply / 2
 
 * ---------------------------------------------------------------- codes
 * The rows beyond the range must read 0 and 15. The code of row 3 moves
-* with the corner's LSB and is printed only. DOUT is read 1060 ns into each row.
+* with the corner's LSB and is printed only. DOUT is read 1560 ns into each row.
 let expected = vector(5)
 let expected[0] = 0
 let expected[1] = 15
@@ -100,7 +115,7 @@ let expected[4] = 15
 let wrong = 0
 let r = 0
 while r < 5
-  let at = 150n + r * 1.6u + 1060n
+  let at = 150n + r * 1.6u + 1560n
   let bit3 = -1
   let bit2 = -1
   let bit1 = -1

@@ -45,7 +45,8 @@ Rinj     vinj_src VINJ 1k
 Xbias    VDD VSS IBIAS BPIX BOTA BCMP bias
 Xpixel   VDD VSS DIODE VINJ COL RST CLAMP SEL VCLAMP BPIX pixel
 Xsh      VDD VSS COL VCLAMP VSH VZ AZ_SH XFER HOLD BOTA sample_hold
-Xcmp     VDD VSS VSH VDAC VCMP VCML CMP AZ REL0 REL1 REL2 LATCH BCMP AZ_B comparator
+Xcmp     VDD VSS VSH VDAC VCMP VCML CMP AZ REL0 REL1 REL2 LATCH BCMP AZ_B
++        VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS comparator
 Cw_vsh   VSH VSS 10f
 
 * DIODE floats in the first operating point

@@ -79,7 +79,8 @@ Xref_cap vref_src 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xbias    VDD VSS IBIAS BPIX BOTA BCMP bias
 Xpixel   VDD VSS DIODE VINJ COL RST CLAMP SEL VCLAMP BPIX pixel
 Xsh      VDD VSS COL VCLAMP VSH VZ AZ_SH XFER HOLD BOTA sample_hold
-Xcmp     VDD VSS VSH_CMP VDAC VCMP VCML CMP AZ REL0 REL1 REL2 LATCH BCMP AZ_B comparator
+Xcmp     VDD VSS VSH_CMP VDAC VCMP VCML CMP AZ REL0 REL1 REL2 LATCH BCMP AZ_B
++        VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS comparator
 Rvsh     VSH VSH_CMP 20
 Cw_vsh   VSH_CMP VSS 10f
 

@@ -28,7 +28,8 @@ Xtap      tap      inn 0 sky130_fd_pr__res_high_po w=0.35 l=59 $ 60 kOhm tap tre
 Ctap      inn      0   20f
 
 * ---------------------------------------------------------------- core
-Xcore vdd 0 inp inn vcmp vcml az az_b rel rel rel latch ibias decision_p decision_n comparator_core
+Xcore vdd 0 inp inn vcmp vcml az az_b rel rel rel latch ibias decision_p decision_n
++     0 0 0 0 0 0 0 0 0 0 comparator_core
 Lgate1_p  xcore.gate1_p vcmp 1g
 Lgate1_n  xcore.gate1_n vcmp 1g
 Lgate2_p  xcore.gate2_p vcmp 1g

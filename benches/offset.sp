@@ -18,10 +18,10 @@ Xdiode    ibias    ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 
 * ---------------------------------------------------------------- controls through kit buffers
 .include "$ROOT/benches/release_controls.sp"
-* Every clamp releases while AZ is still high, so each release is stored
-* while both input capacitors still sit on INP. The first decision is
+* Every clamp releases and the latch's offset is searched while AZ is still
+* high, with both input capacitors on INP. The trip point's first decision is
 * latched on the low half of the first search cycle.
-Vlatch    latch_in 0 pulse(0 {vdd} {strobe_s} 1n 1n 49n {cycle_s})
+Vsearch   search_strobe 0 pulse(0 {vdd} {strobe_s} 1n 1n 49n {cycle_s})
 
 * ---------------------------------------------------------------- held signal
 Vsignal   held     0   {vinp}
@@ -41,20 +41,21 @@ Xtap      dac      inn 0 sky130_fd_pr__res_high_po w=0.35 l=59 $ 60 kOhm tap tre
 Ctap      inn      0   20f
 
 * ---------------------------------------------------------------- comparator and its load
-Xdut vdd 0 inp inn vcmp vcml cmp az rel0 rel1 rel2 latch ibias az_b comparator
+Xdut vdd 0 inp inn vcmp vcml cmp az rel0 rel1 rel2 latch ibias az_b
++    step_p4 step_p3 step_p2 step_p1 step_p0 step_n4 step_n3 step_n2 step_n1 step_n0 comparator
 Xload cmp 0 0 vdd vdd cmp_b sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
 save v(search) v(cmp) v(held) v(vdd)
-tran 0.2n 2150n
+tran 0.2n 2650n
 
 * ---------------------------------------------------------------- trip point
-meas tran trip   find v(search) at=2150n
-meas tran signal find v(held)   at=2150n
-meas tran supply find v(vdd)    at=2150n
-meas tran high   max  v(cmp) from=660n to=2150n
-meas tran low    min  v(cmp) from=660n to=2150n
+meas tran trip   find v(search) at=2650n
+meas tran signal find v(held)   at=2650n
+meas tran supply find v(vdd)    at=2650n
+meas tran high   max  v(cmp) from=1160n to=2650n
+meas tran low    min  v(cmp) from=1160n to=2650n
 
 * A comparator that never changes its decision has an offset beyond the
 * search range, and the run prints no figure.

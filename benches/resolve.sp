@@ -15,30 +15,31 @@ Xdiode    ibias    ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 
 * ---------------------------------------------------------------- controls through kit buffers
 .include "$ROOT/benches/release_controls.sp"
-* The logic's releases, as in the column. The opposite 4-LSB decisions are
-* strobed at 650 and 850 ns, 50 ns after their code edges, and the 6 mV
-* decisions at the code edges of 700 and 900 ns plus the delay under test. With a delay of 50 ns this is the
-* product's own strobe.
-Vlatch    latch_in 0 pwl(0 0
-+ 650n 0 651n {vdd} 699n {vdd} 700n 0
-+ {700e-9 + delay} 0 {701e-9 + delay} {vdd} {749e-9 + delay} {vdd} {750e-9 + delay} 0
-+ 850n 0 851n {vdd} 899n {vdd} 900n 0
-+ {900e-9 + delay} 0 {901e-9 + delay} {vdd} {949e-9 + delay} {vdd} {950e-9 + delay} 0
-+ 1050n 0 1051n {vdd} 1099n {vdd} 1100n 0 1150n 0 1151n {vdd} 1199n {vdd} 1200n 0
-+ 1250n 0 1251n {vdd} 1299n {vdd} 1300n 0 1350n 0 1351n {vdd} 1399n {vdd} 1400n 0)
+* The logic's releases and offset search, as in the column. The opposite
+* 4-LSB decisions are strobed at 1150 and 1350 ns, 50 ns after their code
+* edges, and the 6 mV decisions at the code edges of 1200 and 1400 ns plus
+* the delay under test. With a delay of 50 ns this is the product's own
+* strobe.
+Vsearch   search_strobe 0 pwl(0 0
++ 1150n 0 1151n {vdd} 1199n {vdd} 1200n 0
++ {1200e-9 + delay} 0 {1201e-9 + delay} {vdd} {1249e-9 + delay} {vdd} {1250e-9 + delay} 0
++ 1350n 0 1351n {vdd} 1399n {vdd} 1400n 0
++ {1400e-9 + delay} 0 {1401e-9 + delay} {vdd} {1449e-9 + delay} {vdd} {1450e-9 + delay} 0
++ 1550n 0 1551n {vdd} 1599n {vdd} 1600n 0 1650n 0 1651n {vdd} 1699n {vdd} 1700n 0
++ 1750n 0 1751n {vdd} 1799n {vdd} 1800n 0 1850n 0 1851n {vdd} 1899n {vdd} 1900n 0)
 
 * ---------------------------------------------------------------- DAC codes on the rising edges
-* Codes 8, 12, 8, 4, 8 from 0, 600, 700, 800 and 900 ns. The 4-LSB bits at 650
-* and 850 ns go the other way from the 6 mV bits timed at 750 and 950 ns.
-* Codes 12, 8, 4, 8 from 1000 ns put a 4-LSB bit of the same sign before
-* each 6 mV bit, so the input's edge runs against its final sign there.
-* Only the product's strobe runs that far.
-Vcode3    code3_in  0 pwl(0 {vdd} 800n {vdd} 801n 0 900n 0 901n {vdd} 1200n {vdd} 1201n 0 1300n 0 1301n {vdd})
-Vcode2    code2_in  0 pwl(0 0 600n 0 601n {vdd} 700n {vdd} 701n 0 800n 0 801n {vdd} 900n {vdd} 901n 0
-+ 1000n 0 1001n {vdd} 1100n {vdd} 1101n 0 1200n 0 1201n {vdd} 1300n {vdd} 1301n 0)
-Vcode3b   code3b_in 0 pwl(0 0 800n 0 801n {vdd} 900n {vdd} 901n 0 1200n 0 1201n {vdd} 1300n {vdd} 1301n 0)
-Vcode2b   code2b_in 0 pwl(0 {vdd} 600n {vdd} 601n 0 700n 0 701n {vdd} 800n {vdd} 801n 0 900n 0 901n {vdd}
-+ 1000n {vdd} 1001n 0 1100n 0 1101n {vdd} 1200n {vdd} 1201n 0 1300n 0 1301n {vdd})
+* Codes 8, 12, 8, 4, 8 from 0, 1100, 1200, 1300 and 1400 ns. The 4-LSB bits
+* at 1150 and 1350 ns go the other way from the 6 mV bits timed at 1250 and
+* 1450 ns. Codes 12, 8, 4, 8 from 1500 ns put a 4-LSB bit of the same sign
+* before each 6 mV bit, so the input's edge runs against its final sign
+* there. Only the product's strobe runs that far.
+Vcode3    code3_in  0 pwl(0 {vdd} 1300n {vdd} 1301n 0 1400n 0 1401n {vdd} 1700n {vdd} 1701n 0 1800n 0 1801n {vdd})
+Vcode2    code2_in  0 pwl(0 0 1100n 0 1101n {vdd} 1200n {vdd} 1201n 0 1300n 0 1301n {vdd} 1400n {vdd} 1401n 0
++ 1500n 0 1501n {vdd} 1600n {vdd} 1601n 0 1700n 0 1701n {vdd} 1800n {vdd} 1801n 0)
+Vcode3b   code3b_in 0 pwl(0 0 1300n 0 1301n {vdd} 1400n {vdd} 1401n 0 1700n 0 1701n {vdd} 1800n {vdd} 1801n 0)
+Vcode2b   code2b_in 0 pwl(0 {vdd} 1100n {vdd} 1101n 0 1200n 0 1201n {vdd} 1300n {vdd} 1301n 0 1400n 0 1401n {vdd}
++ 1500n {vdd} 1501n 0 1600n 0 1601n {vdd} 1700n {vdd} 1701n 0 1800n 0 1801n {vdd})
 Vcode1    code1_in  0 0
 Vcode0    code0_in  0 0
 Vcode1b   code1b_in 0 {vdd}
@@ -71,16 +72,17 @@ Xdac 0 vz vfs code3 code2 code1 code0 code3_b code2_b code1_b code0_b
 
 * ---------------------------------------------------------------- held signal
 * The level is set to tap 8 from the operating point. The signal sits 6 mV
-* above it for the first timed bit, 6 mV below it from 800 ns and above it
-* again from 1200 ns.
+* above it for the first timed bit, 6 mV below it from 1300 ns and above it
+* again from 1700 ns.
 Vlevel    level    0   {level}
-Vstep     step     0   pwl(0 {overdrive} 800n {overdrive} 801n {-overdrive} 1200n {-overdrive} 1201n {overdrive})
+Vstep     step     0   pwl(0 {overdrive} 1300n {overdrive} 1301n {-overdrive} 1700n {-overdrive} 1701n {overdrive})
 Bsignal   held     0   V = v(level) + v(step)
 Rsignal   held     inp 2k
 Csignal   inp      0   100f
 
 * ---------------------------------------------------------------- comparator and its load
-Xdut vdd 0 inp inn vcmp vcml cmp az rel0 rel1 rel2 latch ibias az_b comparator
+Xdut vdd 0 inp inn vcmp vcml cmp az rel0 rel1 rel2 latch ibias az_b
++    step_p4 step_p3 step_p2 step_p1 step_p0 step_n4 step_n3 step_n2 step_n1 step_n0 comparator
 Xload cmp 0 0 vdd vdd cmp_b sky130_fd_sc_hd__inv_2
 
 .control
@@ -110,15 +112,15 @@ while $tries < 8
   alterparam delay = $&delay_s
   reset
   if $tries = 0
-    tran 0.1n 1400n
+    tran 0.1n 1900n
   else
-    tran 0.1n 1000n
+    tran 0.1n 1500n
   end
-  meas tran supply find v(vdd) at=640n
-  meas tran before_first  find v(cmp) at=698n
-  meas tran before_second find v(cmp) at=898n
-  let read_first  = 745e-9 + $delay_ns * 1e-9
-  let read_second = 945e-9 + $delay_ns * 1e-9
+  meas tran supply find v(vdd) at=1140n
+  meas tran before_first  find v(cmp) at=1198n
+  meas tran before_second find v(cmp) at=1398n
+  let read_first  = 1245e-9 + $delay_ns * 1e-9
+  let read_second = 1445e-9 + $delay_ns * 1e-9
   meas tran first  find v(cmp) at=$&read_first
   meas tran second find v(cmp) at=$&read_second
   let right = (before_first lt 0.1 * supply) * (before_second gt 0.9 * supply) * (first gt 0.9 * supply) * (second lt 0.1 * supply)
@@ -127,8 +129,8 @@ while $tries < 8
     let half   = supply / 2
     let top    = 0.9 * supply
     let bottom = 0.1 * supply
-    let strobe_first  = 699e-9 + $delay_ns * 1e-9
-    let strobe_second = 899e-9 + $delay_ns * 1e-9
+    let strobe_first  = 1199e-9 + $delay_ns * 1e-9
+    let strobe_second = 1399e-9 + $delay_ns * 1e-9
     meas tran rising  trig v(latch) val=$&half td=$&strobe_first  rise=1 targ v(cmp) val=$&top    td=$&strobe_first  rise=1
     meas tran falling trig v(latch) val=$&half td=$&strobe_second rise=1 targ v(cmp) val=$&bottom td=$&strobe_second fall=1
     let cmp_ns = rising * 1e9
@@ -139,10 +141,10 @@ while $tries < 8
   echo "delay $delay_ns ns: decisions $&before_first $&first $&before_second $&second, right $&right"
 
   if $tries = 0
-    meas tran far_negative  find v(cmp) at=1098n
-    meas tran near_negative find v(cmp) at=1198n
-    meas tran far_positive  find v(cmp) at=1298n
-    meas tran near_positive find v(cmp) at=1398n
+    meas tran far_negative  find v(cmp) at=1598n
+    meas tran near_negative find v(cmp) at=1698n
+    meas tran far_positive  find v(cmp) at=1798n
+    meas tran near_positive find v(cmp) at=1898n
     let same_sign = (far_negative lt 0.1 * supply) * (near_negative lt 0.1 * supply) * (far_positive gt 0.9 * supply) * (near_positive gt 0.9 * supply)
     echo "same-sign decisions: $&far_negative $&near_negative $&far_positive $&near_positive, right $&same_sign"
     let right = right * same_sign

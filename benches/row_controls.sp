@@ -16,7 +16,7 @@ Vclamp   l_clamp 0 pulse(0 {vdd} {clamp_first * cycle_s} {edge_s} {edge_s} {(cla
 Vaz_sh   l_az_sh 0 pulse(0 {vdd} {az_sh_first * cycle_s} {edge_s} {edge_s} {(az_sh_last - az_sh_first + 1) * cycle_s - edge_s} {row_s})
 Vxfer    l_xfer  0 pulse(0 {vdd} {xfer_first * cycle_s} {edge_s} {edge_s} {(xfer_last - xfer_first + 1) * cycle_s - edge_s} {row_s})
 Vhold    l_hold  0 pulse(0 {vdd} {hold_first * cycle_s} {edge_s} {edge_s} {(hold_last - hold_first + 1) * cycle_s - edge_s} {row_s})
-Vaz      l_az    0 pulse({vdd} 0 {(release2_first + 0.5) * cycle_s} {edge_s} {edge_s} {(release_last - release2_first + 1) * cycle_s - edge_s} {row_s})
+Vaz      l_az    0 pulse({vdd} 0 {(input_first + 0.5) * cycle_s} {edge_s} {edge_s} {(release_last - input_first + 1) * cycle_s - edge_s} {row_s})
 Vrel0    l_rel0  0 pulse(0 {vdd} {release_first * cycle_s} {edge_s} {edge_s} {(release_last - release_first + 1) * cycle_s - edge_s} {row_s})
 Vrel1    l_rel1  0 pulse(0 {vdd} {(release_first + 0.5) * cycle_s} {edge_s} {edge_s} {(release_last - release_first + 1) * cycle_s - edge_s} {row_s})
 Vrel2    l_rel2  0 pulse(0 {vdd} {release2_first * cycle_s} {edge_s} {edge_s} {(release_last - release2_first + 1) * cycle_s - edge_s} {row_s})

@@ -25,6 +25,7 @@ module sar_bench;
 
   logic       sel, rst, clamp, az_sh, xfer, hold, az, rel0, rel1, rel2, latch, valid;
   logic [3:0] code, trim_q, dout;
+  logic [4:0] step_p, step_n;
 
   sar dut (.*);
 
@@ -53,9 +54,29 @@ module sar_bench;
     return count;
   endfunction
 
+  // In the offset cycles the input is zero and the latch decides on its own
+  // offset, in step units, less the steps already taken.
+  real latch_offset = 0.0;
+
+  function automatic real step_units(input int index);
+    return index == 0 ? 1.0 : real'(1 << (index - 1));
+  endfunction
+
+  function automatic real imbalance(input logic [4:0] raised_p, input logic [4:0] raised_n);
+    real sum = latch_offset;
+    for (int index = 0; index < 5; index++) begin
+      if (raised_p[index] == 1'b1) sum = sum + step_units(index);
+      if (raised_n[index] == 1'b1) sum = sum - step_units(index);
+    end
+    return sum;
+  endfunction
+
   always @(posedge latch) begin
     #(COMPARATOR_NS);
-    cmp = charge_e > threshold_e(int'(code), int'(trim_q));
+    if (in_phase(row_cycle, OFFSET_FIRST, OFFSET_LAST))
+      cmp = imbalance(step_p, step_n) > 0.0;
+    else
+      cmp = charge_e > threshold_e(int'(code), int'(trim_q));
   end
 
   // ------------------------------------------------------------- reference model
@@ -68,6 +89,8 @@ module sar_bench;
   int         row_result   = 0;
   int         shown_result = 0;
   int         row_codes[ROW_CYCLES];
+  logic [4:0] row_steps_p[ROW_CYCLES];
+  logic [4:0] row_steps_n[ROW_CYCLES];
   int         rows         = 0;
   int         failures     = 0;
   int         covered[16][16];
@@ -76,9 +99,35 @@ module sar_bench;
     return value >= first && value <= last;
   endfunction
 
+  // Each decision's step shows from the next cycle to the row's end. The
+  // search must leave the latch within one unit of balance.
+  task automatic plan_offset();
+    logic [4:0] raised_p = 5'd0;
+    logic [4:0] raised_n = 5'd0;
+    foreach (row_steps_p[index]) begin
+      row_steps_p[index] = 5'd0;
+      row_steps_n[index] = 5'd0;
+    end
+    for (int decision = OFFSET_FIRST; decision <= OFFSET_LAST; decision++) begin
+      int index = OFFSET_LAST - decision;
+      if (imbalance(raised_p, raised_n) > 0.0) raised_n[index] = 1'b1;
+      else                                     raised_p[index] = 1'b1;
+      for (int cycle = decision + 1; cycle < ROW_CYCLES; cycle++) begin
+        row_steps_p[cycle] = raised_p;
+        row_steps_n[cycle] = raised_n;
+      end
+    end
+    if (imbalance(raised_p, raised_n) > 1.0 || imbalance(raised_p, raised_n) < -1.0) begin
+      failures++;
+      $display("model: latch offset %0.2f units left at %0.2f", latch_offset, imbalance(raised_p, raised_n));
+    end
+  endtask
+
   // The first trial reaches the DAC a cycle before its decision.
   task automatic plan_row();
     int value = 0;
+    latch_offset = 16.0 * ((rows * 37) % 64) / 32.0 - 15.7;
+    plan_offset();
     foreach (row_codes[index]) row_codes[index] = 0;
     for (int bit_index = 3; bit_index >= 0; bit_index--) begin
       int decision_cycle = SEARCH_FIRST + 3 - bit_index;
@@ -118,7 +167,7 @@ module sar_bench;
 
   // ------------------------------------------------------------- expected outputs
   // Every output in one vector, named below for the report.
-  localparam int OUTPUTS = 24;
+  localparam int OUTPUTS = 34;
   typedef logic [OUTPUTS-1:0] outputs_t;
 
   function automatic outputs_t expected(input bit low_half);
@@ -127,6 +176,7 @@ module sar_bench;
     int previous = low_half ? cycle : cycle - 1;
     logic sel_e, rst_e, clamp_e, az_sh_e, xfer_e, hold_e, az_e, rel0_e, rel1_e, rel2_e, latch_e, valid_e;
     logic [3:0] code_e, trim_e, dout_e;
+    logic [4:0] step_p_e, step_n_e;
 
     sel_e   = running && in_phase(cycle, SEL_FIRST, SEL_LAST);
     rst_e   = running && cycle == RST_CYCLE;
@@ -139,23 +189,26 @@ module sar_bench;
 
     // half a cycle late
     rel1_e  = running && in_phase(previous, RELEASE_FIRST, RELEASE_LAST);
-    az_e    = !(running && in_phase(previous, RELEASE2_FIRST, RELEASE_LAST));
+    az_e    = !(running && in_phase(previous, INPUT_FIRST, RELEASE_LAST));
 
-    latch_e = running && low_half && in_phase(cycle, SEARCH_FIRST, SEARCH_LAST);
+    latch_e = running && low_half && (in_phase(cycle, OFFSET_FIRST, OFFSET_LAST) ||
+                                      in_phase(cycle, SEARCH_FIRST, SEARCH_LAST));
     code_e  = running ? 4'(row_codes[cycle]) : 4'd0;
     trim_e  = 4'(row_trim);
     dout_e  = 4'(shown_result);
     valid_e = running && cycle == SEARCH_LAST + 1;
+    step_p_e = running ? row_steps_p[cycle] : 5'd0;
+    step_n_e = running ? row_steps_n[cycle] : 5'd0;
 
     return {sel_e, rst_e, clamp_e, az_sh_e, xfer_e, hold_e, az_e, rel0_e, rel1_e, rel2_e, latch_e,
-            code_e, trim_e, dout_e, valid_e};
+            code_e, trim_e, dout_e, valid_e, step_p_e, step_n_e};
   endfunction
 
   `include "sar_outputs.svh"
 
   task automatic check(input bit low_half, input string where);
     outputs_t seen = {sel, rst, clamp, az_sh, xfer, hold, az, rel0, rel1, rel2, latch,
-                      code, trim_q, dout, valid};
+                      code, trim_q, dout, valid, step_p, step_n};
     outputs_t want = expected(low_half);
     for (int position = 0; position < OUTPUTS; position++) begin
       if (seen[position] !== want[position]) begin

@@ -7,7 +7,7 @@ module sar_reset;
 
   `include "row_timing.svh"
 
-  localparam int OUTPUTS  = 24;
+  localparam int OUTPUTS  = 34;
   localparam int REPORTED = 20;
 
   // ------------------------------------------------------------- device under test
@@ -52,7 +52,8 @@ module sar_reset;
 
   task automatic check(input string where);
     logic [OUTPUTS-1:0] seen;
-    seen = {sel, rst, clamp, az_sh, xfer, hold, az, rel0, rel1, rel2, latch, code, trim_q, dout, valid};
+    seen = {sel, rst, clamp, az_sh, xfer, hold, az, rel0, rel1, rel2, latch, code, trim_q, dout, valid,
+            step_p, step_n};
     for (int position = 0; position < OUTPUTS; position++) begin
       if (seen[position] === 1'bx || seen[position] === 1'bz) begin
         if (!seen_unknown[position] && reported < REPORTED) begin

@@ -29,7 +29,8 @@ Xd_latch l_latch   VSS VSS VDD VDD LATCH   sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- bias and comparator load
 Xbias    VDD VSS IBIAS BPIX BOTA BCMP bias
-Xcmp     VDD VSS VSH_CMP VDAC VCMP VCML CMP AZ RELEASE RELEASE RELEASE LATCH BCMP AZ_B comparator
+Xcmp     VDD VSS VSH_CMP VDAC VCMP VCML CMP AZ RELEASE RELEASE RELEASE LATCH BCMP AZ_B
++        VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS comparator
 Rvsh     VSH VSH_CMP 20
 Cw_vsh   VSH_CMP VSS 10f
 

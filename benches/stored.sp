@@ -13,27 +13,29 @@ Xdiode    ibias    ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 
 * ---------------------------------------------------------------- controls through kit buffers
 .include "$ROOT/benches/release_controls.sp"
-* The logic's releases, then strobes from the second search cycle on
-Vlatch    latch_in 0 pulse(0 {vdd} {strobe_s + cycle_s} 1n 1n 49n {cycle_s})
+* The logic's releases and offset search, then strobes from the second
+* search cycle on
+Vsearch   search_strobe 0 pulse(0 {vdd} {strobe_s + cycle_s} 1n 1n 49n {cycle_s})
 
 * ---------------------------------------------------------------- inputs
 * INP holds the level. INN steps so that the input is +1 mV and -1 mV for
-* the small-signal gain before any strobe, then +6 mV and -6 mV for the
-* decisions at 750 and 850 ns.
+* the small-signal gain after the offset search and before any other
+* strobe, then +6 mV and -6 mV for the decisions at 1250 and 1350 ns.
 Vheld     held     0   {level}
 Rheld     held     inp 2k
 Cheld     inp      0   100f
 Vdac      dac      0   pwl(0 {level}
-+ 560n {level}         561n {level - 0.001}
-+ 620n {level - 0.001} 621n {level + 0.001}
-+ 680n {level + 0.001} 681n {level}
-+ 700n {level}         701n {level - 0.006}
-+ 800n {level - 0.006} 801n {level + 0.006})
++ 1060n {level}         1061n {level - 0.001}
++ 1120n {level - 0.001} 1121n {level + 0.001}
++ 1180n {level + 0.001} 1181n {level}
++ 1200n {level}         1201n {level - 0.006}
++ 1300n {level - 0.006} 1301n {level + 0.006})
 Xtap      dac      inn 0 sky130_fd_pr__res_high_po w=0.35 l=59 $ 60 kOhm tap tree
 Ctap      inn      0   20f
 
 * ---------------------------------------------------------------- comparator and its load
-Xdut vdd 0 inp inn vcmp vcml cmp az rel0 rel1 rel2 latch ibias az_b comparator
+Xdut vdd 0 inp inn vcmp vcml cmp az rel0 rel1 rel2 latch ibias az_b
++    step_p4 step_p3 step_p2 step_p1 step_p0 step_n4 step_n3 step_n2 step_n1 step_n0 comparator
 Xload cmp 0 0 vdd vdd cmp_b sky130_fd_sc_hd__inv_2
 
 .control
@@ -46,9 +48,12 @@ save v(cmp) v(vdd) v(inp) v(inn)
 * 4.5 sigma of an input pair's threshold difference: the kit gives
 * 3.356 mV um over sqrt(W L) with its geometry factors, 2.79 mV a device
 * at W 4 um and L 0.5 um, so 3.95 mV a pair. It is added to the threshold
-* of one input device of each stage, on top of the corner's own shift.
-* Run 0 has no offset, runs 1 and 2 carry it with either sign.
+* of one input device of each stage, on top of the corner's own shift. The
+* latch gets 4.5 sigma of its own offset (9.6 mV at its inputs, residual
+* bench on the schematic core) on one input device, which the offset search
+* must take up. Run 0 has no offset, runs 1 and 2 carry it with either sign.
 set offset_v = 0.0178
+set latch_offset_v = 0.0432
 set run = 0
 set wrong = 0
 set gain1_nominal = 0
@@ -68,25 +73,27 @@ while $run < 3
   let shift2 = @m.xdut.xcore.xinput2_p.msky130_fd_pr__nfet_01v8[delvto] + sign * $offset_v
   alter @m.xdut.xcore.xinput1_p.msky130_fd_pr__nfet_01v8[delvto] = $&shift1
   alter @m.xdut.xcore.xinput2_p.msky130_fd_pr__nfet_01v8[delvto] = $&shift2
-  tran 0.1n 900n
+  let shift3 = @m.xdut.xcore.xlatch_input_p.msky130_fd_pr__nfet_01v8[delvto] + sign * $latch_offset_v
+  alter @m.xdut.xcore.xlatch_input_p.msky130_fd_pr__nfet_01v8[delvto] = $&shift3
+  tran 0.1n 1400n
 
-  meas tran supply find v(vdd) at=540n
+  meas tran supply find v(vdd) at=1040n
   let out1 = v(xdut.xcore.out1_p) - v(xdut.xcore.out1_n)
   let gate2 = v(xdut.xcore.gate2_p) - v(xdut.xcore.gate2_n)
   let out2 = v(xdut.xcore.out2_p) - v(xdut.xcore.out2_n)
   let input = v(inp) - v(inn)
-  meas tran stored1 find out1 at=545n
-  meas tran stored2 find out2 at=545n
-  meas tran input_high find input at=615n
-  meas tran input_low  find input at=675n
-  meas tran out1_high  find out1  at=615n
-  meas tran out1_low   find out1  at=675n
-  meas tran gate2_high find gate2 at=615n
-  meas tran gate2_low  find gate2 at=675n
-  meas tran out2_high  find out2  at=615n
-  meas tran out2_low   find out2  at=675n
-  meas tran positive   find v(cmp) at=795n
-  meas tran negative   find v(cmp) at=895n
+  meas tran stored1 find out1 at=1045n
+  meas tran stored2 find out2 at=1045n
+  meas tran input_high find input at=1115n
+  meas tran input_low  find input at=1175n
+  meas tran out1_high  find out1  at=1115n
+  meas tran out1_low   find out1  at=1175n
+  meas tran gate2_high find gate2 at=1115n
+  meas tran gate2_low  find gate2 at=1175n
+  meas tran out2_high  find out2  at=1115n
+  meas tran out2_low   find out2  at=1175n
+  meas tran positive   find v(cmp) at=1295n
+  meas tran negative   find v(cmp) at=1395n
 
   * ---------------------------------------------------------------- stages and decisions
   let gain1 = (out1_high - out1_low) / (input_high - input_low)

@@ -10,7 +10,8 @@
 Xbias  VDD VSS IBIAS BPIX BOTA BCMP bias
 Xpixel VDD VSS DIODE VINJ COL RST CLAMP SEL VCLAMP BPIX pixel
 Xsh    VDD VSS COL VCLAMP VSH VZ AZ_SH XFER HOLD BOTA sample_hold
-Xcmp   VDD VSS VSH VDAC VCMP VCML CMP AZ REL0 REL1 REL2 LATCH BCMP AZ_B comparator
+Xcmp   VDD VSS VSH VDAC VCMP VCML CMP AZ REL0 REL1 REL2 LATCH BCMP AZ_B
++      STEP_P4 STEP_P3 STEP_P2 STEP_P1 STEP_P0 STEP_N4 STEP_N3 STEP_N2 STEP_N1 STEP_N0 comparator
 Xdac   VSS VZ VFS CODE3 CODE2 CODE1 CODE0 CODE3_B CODE2_B CODE1_B CODE0_B
 +      TRIMQ3 TRIMQ2 TRIMQ1 TRIMQ0 TRIMQ3_B TRIMQ2_B TRIMQ1_B TRIMQ0_B VDAC dac
 
@@ -23,11 +24,15 @@ Cw_dac VDAC VSS 10f
 Ain [TRIM3 TRIM2 TRIM1 TRIM0 CMP_LOGIC START RST_N CLK]
 +   [in7 in6 in5 in4 in3 in2 in1 in0] sar_input
 Alogic [in7 in6 in5 in4 in3 in2 in1 in0]
-+   [q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] sar_logic
-Aout [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23]
++   [q33 q32 q31 q30 q29 q28 q27 q26 q25 q24
++    q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] sar_logic
+Aout [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23
++    q24 q25 q26 q27 q28 q29 q30 q31 q32 q33]
 +   [l_sel l_rst l_clamp l_az_sh l_xfer l_hold l_az l_rel0 l_rel1 l_rel2 l_latch
 +    l_code0 l_code1 l_code2 l_code3 l_trim0 l_trim1 l_trim2 l_trim3
-+    l_dout0 l_dout1 l_dout2 l_dout3 l_valid] sar_output
++    l_dout0 l_dout1 l_dout2 l_dout3 l_valid
++    l_step_p0 l_step_p1 l_step_p2 l_step_p3 l_step_p4
++    l_step_n0 l_step_n1 l_step_n2 l_step_n3 l_step_n4] sar_output
 .model sar_input  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model sar_output dac_bridge out_low=0 out_high={vdd}
 
@@ -47,6 +52,18 @@ Xd_rel1  l_rel1  VSS VSS VDD VDD REL1   sky130_fd_sc_hd__buf_2
 Xd_rel2  l_rel2  VSS VSS VDD VDD REL2   sky130_fd_sc_hd__buf_2
 Xd_latch l_latch VSS VSS VDD VDD LATCH  sky130_fd_sc_hd__buf_2
 Xi_az    l_az    VSS VSS VDD VDD AZ_B   sky130_fd_sc_hd__inv_2
+
+* ----------------------------------------------------------------- latch offset steps
+Xd_sp4 l_step_p4 VSS VSS VDD VDD STEP_P4 sky130_fd_sc_hd__buf_2
+Xd_sp3 l_step_p3 VSS VSS VDD VDD STEP_P3 sky130_fd_sc_hd__buf_2
+Xd_sp2 l_step_p2 VSS VSS VDD VDD STEP_P2 sky130_fd_sc_hd__buf_2
+Xd_sp1 l_step_p1 VSS VSS VDD VDD STEP_P1 sky130_fd_sc_hd__buf_2
+Xd_sp0 l_step_p0 VSS VSS VDD VDD STEP_P0 sky130_fd_sc_hd__buf_2
+Xd_sn4 l_step_n4 VSS VSS VDD VDD STEP_N4 sky130_fd_sc_hd__buf_2
+Xd_sn3 l_step_n3 VSS VSS VDD VDD STEP_N3 sky130_fd_sc_hd__buf_2
+Xd_sn2 l_step_n2 VSS VSS VDD VDD STEP_N2 sky130_fd_sc_hd__buf_2
+Xd_sn1 l_step_n1 VSS VSS VDD VDD STEP_N1 sky130_fd_sc_hd__buf_2
+Xd_sn0 l_step_n0 VSS VSS VDD VDD STEP_N0 sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------- dac drivers
 Xd_c0  l_code0 VSS VSS VDD VDD CODE0   sky130_fd_sc_hd__buf_2

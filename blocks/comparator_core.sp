@@ -75,20 +75,20 @@ Xclamp3_n latch_n REL2 VCML VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as
 
 * ---------------------------------------------------------------- latch offset steps
 * MOS capacitors on the floating latch inputs. A step line rising from VSS to
-* VDD empties the channel and lifts its gate by about 5 mV a unit (W 0.42,
+* VDD empties the channel and lifts its gate by about 5 mV a unit (W 0.5,
 * L 0.15). The logic searches the latch's offset after REL2 with AZ still
 * high, in steps of 8, 4, 2, 1 and 1 units. Keep the source and drain at or
 * below the gate when idle, because that is where the channel forms.
-Xstep_p4 STEP_P4 latch_p STEP_P4 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ 8 units, 33 mV at slow_cold
-Xstep_p3 STEP_P3 latch_p STEP_P3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 4 units
-Xstep_p2 STEP_P2 latch_p STEP_P2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 units
-Xstep_p1 STEP_P1 latch_p STEP_P1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 unit
-Xstep_p0 STEP_P0 latch_p STEP_P0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 unit, the last step repeats the one before
-Xstep_n4 STEP_N4 latch_n STEP_N4 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ matched to step_p4
-Xstep_n3 STEP_N3 latch_n STEP_N3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-Xstep_n2 STEP_N2 latch_n STEP_N2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xstep_n1 STEP_N1 latch_n STEP_N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xstep_n0 STEP_N0 latch_n STEP_N0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xstep_p4 STEP_P4 latch_p STEP_P4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 units, 40 mV at slow_cold, so 16 units span 4.5 sigma of the latch
+Xstep_p3 STEP_P3 latch_p STEP_P3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 units
+Xstep_p2 STEP_P2 latch_p STEP_P2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units
+Xstep_p1 STEP_P1 latch_p STEP_P1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 unit
+Xstep_p0 STEP_P0 latch_p STEP_P0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 unit, the last step repeats the one before
+Xstep_n4 STEP_N4 latch_n STEP_N4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to step_p4
+Xstep_n3 STEP_N3 latch_n STEP_N3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xstep_n2 STEP_N2 latch_n STEP_N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xstep_n1 STEP_N1 latch_n STEP_N1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xstep_n0 STEP_N0 latch_n STEP_N0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------------- StrongARM latch
 Xlatch_tail    common     LATCH      VSS    VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong tail, resolve time

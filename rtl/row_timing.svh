@@ -27,14 +27,17 @@ localparam logic [3:0] HOLD_FIRST     = 4'd4;
 localparam logic [3:0] HOLD_LAST      = 4'd15;
 localparam logic [3:0] RELEASE_FIRST  = 4'd4;
 localparam logic [3:0] RELEASE2_FIRST = 4'd5;
-localparam logic [3:0] RELEASE_LAST   = 4'd9;
-localparam logic [3:0] SEARCH_FIRST   = 4'd6;
-localparam logic [3:0] SEARCH_LAST    = 4'd9;
+localparam logic [3:0] OFFSET_FIRST   = 4'd5;
+localparam logic [3:0] OFFSET_LAST    = 4'd9;
+localparam logic [3:0] INPUT_FIRST    = 4'd10;
+localparam logic [3:0] RELEASE_LAST   = 4'd14;
+localparam logic [3:0] SEARCH_FIRST   = 4'd11;
+localparam logic [3:0] SEARCH_LAST    = 4'd14;
 
 // ------------------------------------------------------------- bench events, ns into a row
 // Charge arrives in cycle 10 and leaves while the next row's reset holds
 // DIODE. A code is read after VALID, VSH in hold after the transfer.
 localparam int       INJECT_NS        = 1000;
 localparam int       RETURN_NS        = 240;
-localparam int       READ_NS          = 1060;
+localparam int       READ_NS          = 1560;
 localparam int       HOLD_NS          = 540;

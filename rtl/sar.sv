@@ -21,6 +21,8 @@ module sar (
     output logic       rel1,
     output logic       rel2,
     output logic       latch,
+    output logic [4:0] step_p,
+    output logic [4:0] step_n,
     // dac
     output logic [3:0] code,
     output logic [3:0] trim_q,
@@ -84,33 +86,57 @@ module sar (
   end
 
   // ------------------------------------------------------------- falling-edge phases
-  // The A2-input clamps open and the INN capacitor leaves VSH half a cycle
-  // after the clamps before them, so each release is stored by the next stage.
+  // The A2-input clamps open half a cycle after the clamps before them, so
+  // each release is stored by the next stage. The INN capacitor leaves VSH
+  // only after the latch's offset has been searched.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       rel1 <= 1'b0;
       az   <= 1'b1;
     end else begin
       rel1 <= running && in_range(cycle, RELEASE_FIRST, RELEASE_LAST);
-      az   <= !(running && in_range(cycle, RELEASE2_FIRST, RELEASE_LAST));
+      az   <= !(running && in_range(cycle, INPUT_FIRST, RELEASE_LAST));
     end
   end
 
   // ------------------------------------------------------------- latch strobe
-  // Strobe on the low half of the search cycles. The enable is held in a latch
-  // that is open while the clock is high, so the strobe cannot glitch. The
-  // latch has no reset, so RUNNING also gates the strobe: it ends a strobe at
-  // once on reset and keeps the output known before the clock first rises.
+  // Strobe on the low half of the offset and search cycles. The enable is held
+  // in a latch that is open while the clock is high, so the strobe cannot
+  // glitch. The latch has no reset, so RUNNING also gates the strobe: it ends
+  // a strobe at once on reset and keeps the output known before the clock
+  // first rises.
   logic strobe_window;
   logic strobe_enable;
 
-  assign strobe_window = running && in_range(cycle, SEARCH_FIRST, SEARCH_LAST);
+  assign strobe_window = running && (in_range(cycle, OFFSET_FIRST, OFFSET_LAST) ||
+                                     in_range(cycle, SEARCH_FIRST, SEARCH_LAST));
 
   always_latch begin
     if (clk) strobe_enable = strobe_window;
   end
 
   assign latch = strobe_enable & running & ~clk;
+
+  // ------------------------------------------------------------- latch offset search
+  // With the input still at zero, each decision lifts the latch input that
+  // lost, in steps of 8, 4, 2, 1 and 1 units. The lines fall while the
+  // latch-input clamps are closed.
+  logic [2:0] step_index;
+
+  assign step_index = 3'(OFFSET_LAST - cycle);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step_p <= 5'd0;
+      step_n <= 5'd0;
+    end else if (next_cycle == 4'd0 || !next_running) begin
+      step_p <= 5'd0;
+      step_n <= 5'd0;
+    end else if (running && in_range(cycle, OFFSET_FIRST, OFFSET_LAST)) begin
+      if (cmp) step_n[step_index] <= 1'b1;
+      else     step_p[step_index] <= 1'b1;
+    end
+  end
 
   // ------------------------------------------------------------- search
   logic [3:0] trial;

@@ -4,7 +4,7 @@
 // vlnggen reorders ports, so d_cosim sees the logic through two vectors.
 module sar_cosim (
     input  logic [7:0]  inputs,
-    output logic [23:0] outputs
+    output logic [33:0] outputs
 );
 
   sar core (
@@ -27,7 +27,9 @@ module sar_cosim (
       .code  (outputs[14:11]),
       .trim_q(outputs[18:15]),
       .dout  (outputs[22:19]),
-      .valid (outputs[23])
+      .valid (outputs[23]),
+      .step_p(outputs[28:24]),
+      .step_n(outputs[33:29])
   );
 
 endmodule
