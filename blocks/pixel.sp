@@ -32,13 +32,18 @@ Xreset_b     OUT     RESET_B DIODE VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 Xreset_dummy DIODE   RST     DIODE VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.059 as=0.059 pd=0.70 ps=0.70 $ half of reset's channel, same L and bias
 
 * ---------------------------------------------------------------- clamp and select
+* The resistor in series with Cclamp gives the reset loop a zero near its
+* crossover. The reset switch's well is at VDD, so at 1.98 V and -40 C the switch
+* is below threshold and its pole into DIODE falls near 20 MHz. A wider switch
+* would add capacitance, leakage and kick to DIODE.
 * Cclamp is 200 fF: with 500 fF the output settled too slowly after reset, and the
 * drift left after the clamp's release read as a 2 LSB zero-charge offset.
 * The clamp's dummy takes back the charge that the clamp leaves on CLN when it
 * opens. It equals the clamp: a wider one, sized against the S/H pedestal that the
 * S/H's late sample switch has since removed, put the column's first transition
 * at 81 e- at fast_hot.
-Xclamp_cap   CLN     OUT     sky130_fd_pr__cap_mim_m3_1 w=9.84 l=9.84 $ 200 fF, bottom plate on the driven side
+Xclamp_cap   CLN     LEAD    sky130_fd_pr__cap_mim_m3_1 w=9.84 l=9.84 $ 200 fF, bottom plate on the driven side
+Xlead        OUT     LEAD    VSS    sky130_fd_pr__res_high_po  w=0.35 l=10 $ 10.9 kOhm, zero near 70 MHz with Cclamp
 Xclamp       CLN     CLAMP   VCLAMP VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1.3 kOhm/um at 0.3 V (switch_slow_cold.csv)
 Xclamp_inv_n CLAMP_B CLAMP   VSS    VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter 0.42/0.84 (delay_typical.csv)
 Xclamp_inv_p CLAMP_B CLAMP   VDD    VDD sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -46,7 +51,8 @@ Xclamp_dummy CLN     CLAMP_B CLN    VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15
 Xselect      CLN     SEL     COL    VSS sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 11 kOhm/um at 0.66 V (switch_slow_cold.csv)
 
 * ---------------------------------------------------------------- wire loads
-Cw_out     OUT VSS 10f $ estimated wire load, clamp capacitor bottom plate and routing
-Cw_cln     CLN VSS 5f  $ estimated wire load, clamp node routing
+Cw_out     OUT  VSS 5f  $ estimated wire load, drains and routing
+Cw_lead    LEAD VSS 5f  $ estimated wire load, clamp capacitor bottom plate
+Cw_cln     CLN  VSS 5f  $ estimated wire load, clamp node routing
 
 .ends pixel

@@ -775,6 +775,45 @@ also draws other dies from a seed, because the command's own start-up file
 sets ngspice's behaviour, so samples are compared only within one deck
 version and one command.
 
+5.28 Reset loop at ss, -40 C and 1.98 V
+---------------------------------------
+
+The reset loop's phase margin was 48.2 degrees at ss, -40 C and 1.98 V
+(pixel_loop bench, crossing slow_cold_high_supply), against 68.2 degrees at
+slow_cold, which differs from it in the supply alone.
+
+Cause: the reset switch's n-well sits at VDD. At the reset level of 0.743 V
+its source-to-well voltage rose from 0.88 to 1.24 V and its threshold from
+0.689 to 0.747 V, above its gate drive, so the two fingers gave 438 kOhm
+instead of 190 kOhm. With DIODE's 17.4 fF the switch's pole fell from 47 to
+21 MHz, below the crossover of 26 MHz. M1's gm rose only from 61.4 to
+64.6 uS, and the output resistance fell from 1.18 to 1.14 MOhm (the load's
+own rose from 22 to 27 MOhm), so the loop's gain stayed at 37.3 dB.
+
+Fix: a res_high_po of W 0.35 um, L 10 um (10.9, 9.9 and 11.7 kOhm at
+typical, fast_hot and slow_cold_high_supply) between OUT and Cclamp's bottom
+plate. Clamp and select are closed during reset, so Cclamp is most of OUT's
+load, and the resistor gives the loop a zero near 70 MHz. Of OUT's 10 fF
+wire estimate, 5 fF moved to the bottom plate's side. Widening the switch
+and its dummy (W 0.84 um, 64.5 degrees) or adding 100 fF on OUT (51.3
+degrees) was tried in scratch runs of the same bench. The first adds
+capacitance, leakage and kick to DIODE, and the second gains little because
+the crossover then falls towards the switch's pole.
+
+The margin is now 110.4, 90.2 and 109.7 degrees at typical, slow_cold and
+fast_hot, and 68.4, 110.4, 81.0 and 120.1 degrees at slow_cold_high_supply,
+fast_hot_low_supply, slow_low_passives and fast_high_passives (pixel_loop).
+The ENC estimate fell from 27.1, 25.0 and 29.4 e- to 26.9, 24.8 and 29.1 e-
+at typical, slow_cold and fast_hot (noise bench). The bench takes the
+pixel's noise at COL up to 1 GHz, and in readout the resistor adds to the
+select switch's resistance in the low-pass from OUT to COL. The noise
+density at COL is 2 % lower at 10 MHz and unchanged below 300 kHz (typical).
+The step per 100 e- fell by 0.2 to 0.3 % (front_gain: 22.94, 23.52 and
+21.83 mV), and the LSB at the comparator is 23.05 mV at typical (convert,
+comparator core as schematic). The dark drift at fast_hot reads 9.14 e-
+against 8.47 e- before (dark bench), although nothing on DIODE changed.
+Every other front-end row stayed met. All figures are from the schematic.
+
 6 Layout
 ========
 
