@@ -123,7 +123,7 @@ module sar_bench;
     end
   endtask
 
-  // The first trial reaches the DAC a cycle before its decision.
+  // The first trial reaches the DAC with the hold, long before its decision.
   task automatic plan_row();
     int value = 0;
     latch_offset = 16.0 * ((rows * 37) % 64) / 32.0 - 15.7;
@@ -132,7 +132,8 @@ module sar_bench;
     for (int bit_index = 3; bit_index >= 0; bit_index--) begin
       int decision_cycle = SEARCH_FIRST + 3 - bit_index;
       int trial = value | (1 << bit_index);
-      if (bit_index == 3) row_codes[decision_cycle - 1] = trial;
+      if (bit_index == 3)
+        for (int cycle = HOLD_FIRST + 1; cycle < decision_cycle; cycle++) row_codes[cycle] = trial;
       row_codes[decision_cycle] = trial;
       if (charge_e > threshold_e(trial, row_trim)) value = trial;
     end
@@ -245,6 +246,7 @@ module sar_bench;
 
   // One row: the trim is scrambled after the row start and the charge
   // changed after the search, so a late latch or a late comparison shows.
+  // The search ends in the row's last cycle, where the next row is set up.
   task automatic convert(input real charge, input int trim_code, input bit keep_start);
     charge_e = charge;
     trim     = 4'(trim_code);
@@ -253,9 +255,8 @@ module sar_bench;
     start    = keep_start;
     wait_cycle(RST_CYCLE);
     trim     = ~4'(trim_code);
-    wait_cycle(SEARCH_LAST + 2);
+    wait_cycle(SEARCH_LAST + 1);
     charge_e = 0.5 * charge + 777.0;
-    wait_cycle(ROW_CYCLES - 2);
   endtask
 
   task automatic idle(input int cycles);

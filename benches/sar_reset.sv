@@ -19,6 +19,7 @@ module sar_reset;
 
   logic       sel, rst, clamp, az_sh, xfer, hold, az, rel0, rel1, rel2, latch, valid;
   logic [3:0] code, trim_q, dout;
+  logic [4:0] step_p, step_n;
 
   sar dut (.*);
 
