@@ -91,7 +91,7 @@ def levels(fixture=FIXTURE, references=REFERENCES):
 def edges(timing):
     """High time of each switch phase in ns from the rising edge that starts
     a row: rising-edge phases span whole cycles, REL1 and AZ move on the
-    falling edge, and LATCH is the low half of each search cycle."""
+    falling edge, and LATCH is the low half of each offset and search cycle."""
     period = timing["CLOCK_NS"]
     half = period // 2
 
@@ -104,7 +104,10 @@ def edges(timing):
     rel0 = cycles("RELEASE_FIRST", "RELEASE_LAST")
     rel2 = cycles("RELEASE2_FIRST", "RELEASE_LAST")
     rel1 = rel0[0] + half, rel0[1] + half
-    az_low = rel2[0] + half, rel2[1] + half
+    az_low = timing["INPUT_FIRST"] * period + half, rel2[1] + half
+    offset = range(timing["OFFSET_FIRST"], timing["OFFSET_LAST"] + 1)
+    offset_strobes = [cycle * period + half for cycle in offset]
+    steps = [(cycle + 1) * period for cycle in offset]
     search = range(timing["SEARCH_FIRST"], timing["SEARCH_LAST"] + 1)
     strobes = [cycle * period + half for cycle in search]
     updates = [(cycle + 1) * period for cycle in search]
@@ -120,9 +123,13 @@ def edges(timing):
          "comparator auto-zero, both input capacitors on VSH"),
         ("REL0, REL1, REL2", f"{rel0[0]}, {rel1[0]}, {rel2[0]} ns", f"{rel0[1]}, {rel1[1]}, {rel2[1]} ns",
          "release of the input, A2-input and latch-input clamps"),
+        ("LATCH, offset search", ", ".join(str(time) for time in offset_strobes) + " ns", f"{half} ns later",
+         f"latch strobe on the zero input, cycles {offset[0]} to {offset[-1]}"),
+        ("STEP_P[4:0], STEP_N[4:0]", ", ".join(str(time) for time in steps) + " ns",
+         f"{timing['ROW_NS']} ns", "one line a decision, from bit 4 down, lifting the latch input that lost"),
         ("CODE[3:0]", f"{code_start} ns", f"{updates[-1]} ns",
          "1000, then updated at " + ", ".join(str(time) for time in updates[:-1]) + " ns"),
-        ("LATCH", ", ".join(str(time) for time in strobes) + " ns", f"{half} ns later",
+        ("LATCH, conversion", ", ".join(str(time) for time in strobes) + " ns", f"{half} ns later",
          f"latch strobe on the low half of cycles {search[0]} to {search[-1]}"),
         ("DOUT[3:0]", f"{updates[-1]} ns", f"{updates[-1]} ns of the next row", "result of the row"),
         ("VALID", f"{updates[-1]} ns", f"{updates[-1] + period} ns", "result strobe"),

@@ -145,8 +145,10 @@ def test_phase_edges_from_the_timing_file():
     timing = dict(interface.row_timing.read(), RELEASE_FIRST=3, CLOCK_NS=200)
     edges = {row[0]: row for row in interface.edges(timing)}
     assert edges["REL0, REL1, REL2"][1] == "600, 700, 1000 ns"
-    assert edges["AZ"][2] == "1100 ns"
-    assert edges["LATCH"][1] == "1300, 1500, 1700, 1900 ns"
+    assert edges["AZ"][2] == "2100 ns"
+    assert edges["LATCH, offset search"][1] == "1100, 1300, 1500, 1700, 1900 ns"
+    assert edges["STEP_P[4:0], STEP_N[4:0]"][1] == "1200, 1400, 1600, 1800, 2000 ns"
+    assert edges["LATCH, conversion"][1] == "2300, 2500, 2700, 2900 ns"
 
 
 def test_whole_run_of_a_drawn_block():

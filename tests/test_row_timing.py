@@ -14,8 +14,11 @@ def test_source_values():
     values = row_timing.read()
     assert values["ROW_NS"] == 1600
     assert values["CLOCK_NS"] == 100
-    assert values["SEARCH_FIRST"] == 6
-    assert values["SEARCH_LAST"] == 9
+    assert values["RELEASE2_FIRST"] == values["OFFSET_FIRST"] == 5
+    assert values["OFFSET_LAST"] == 9
+    assert values["INPUT_FIRST"] == 10
+    assert values["SEARCH_FIRST"] == 11
+    assert values["SEARCH_LAST"] == values["RELEASE_LAST"] == 14
     assert values["READ_NS"] > values["INJECT_NS"] > values["HOLD_NS"] > values["RETURN_NS"]
 
 
