@@ -135,6 +135,19 @@ an architecture change for review. The residual meets the specification's
 2 mV sigma by a factor of five, and the split is printed as two stretch
 rows (residual_injection, residual_rest).
 
+1.10 Offset search decisions hidden by the SR latch's clear
+-----------------------------------------------------------
+
+The first netlist of the latch offset search would have given the logic a
+CMP of 0 at every search decision.
+
+Cause: the SR latch behind the StrongARM was cleared while AZ was high, to
+keep it out of its metastable point after power-up, and the offset search
+decides while AZ is still high.
+
+Fix: the SR latch is cleared while REL2 is low, through a local inverter,
+when the latch-input clamps are closed and no strobe runs.
+
 2 DAC
 =====
 
@@ -952,6 +965,22 @@ Fix: the patch was made again against the new line and checked on a copy,
 where the front end's step fell to 10.8 to 11.9 mV and its row failed at
 every corner.
 
+7.4 Residual split with the wrong signs
+---------------------------------------
+
+While the residual bench was rebuilt for the latch offset search, its line
+through the latch-input differences gave a latch offset 10 mV from the one
+that the search had balanced (fast_hot, schematic, one sample).
+
+Cause: the line is fitted against INP - INN, and the bench evaluated it at
+the residual, which is INN - INP at the trip point. The injection terms were
+referred with the opposite sign as well. Their sigmas were right, but the
+latch term and the closure that the old bench printed were not (the closure
+was 0.19 mV sigma instead of near zero).
+
+Fix: the line is evaluated at minus the residual, and every latch-input step
+is referred to the input with the residual's own sign.
+
 8 Logic
 =======
 
@@ -990,6 +1019,18 @@ zero slack by convention.
 
 Fix: the corner report counts a latch end only when its slack is negative,
 and takes the worst of every other path end.
+
+8.4 Testbench waiting for a cycle that never comes
+--------------------------------------------------
+
+With the conversion moved to cycles 11 to 14, the Verilator testbench ran
+without end.
+
+Cause: its row stimulus waited for cycle SEARCH_LAST + 2, which is 16 in a
+row of 16 cycles.
+
+Fix: a row's stimulus ends in the row's last cycle, after the last decision,
+where the next row is set up.
 
 9 Model
 =======
