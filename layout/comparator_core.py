@@ -1,21 +1,25 @@
 #!/usr/bin/env python3
 # ============================================================================
-# comparator_core.py    comparator core layout from its netlist
+# comparator_core.py    comparator core layout for the 35 um column
 # ============================================================================
 """Draws blocks/comparator_core.sp into build/layout/comparator_core.gds.
 
-Devices come from the kit's generators in Magic. Placement, matching and
-wiring are this script's: one row of MOS units between two wiring channels
-(metal 2 tracks), the load resistors above the upper channel, the capacitors
-below the lower channel, and metal 3 and 4 straps between them.
+Devices come from the kit's generators in Magic, placement and wiring are
+this script's. Rows of devices are stacked up the column from the input to
+the latch, with a channel of metal 2 tracks between each two rows and metal 3
+straps between channels. The load resistors stand as two strips along the
+left edge, and the latch rows span the full width, mirrored about the
+column's centre line.
 
     python3 layout/comparator_core.py [--out build/layout]
 """
 import argparse
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
+from math import pi
 from pathlib import Path
 
 import gdstk
@@ -29,29 +33,27 @@ GRID = 0.005
 DIFF, TAP, NWELL, POLY = (65, 20), (65, 44), (64, 20), (66, 20)
 LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
-MET3, VIA3, MET4 = (70, 20), (70, 44), (71, 20)
+MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
 NSDM, PSDM = (93, 44), (94, 20)
-MET2_LABEL = (69, 5)
-MET2_PIN = (69, 16)
+MET2_LABEL, MET2_PIN = (69, 5), (69, 16)
 
-# ----------------------------------------------------------------- wiring rules
-STUB = 0.23               # metal 1 stub width, as the generator's stripes
-VIA1_SIZE = 0.15
-VIA1_PAD_X = 0.32         # metal 1 and 2 around via 1, 0.085 on every side
-VIA1_PAD_Y = 0.32         # 0.085 along the stub
-TRACK = 0.30              # metal 2 track width
-TRACK_PITCH = 0.70
-TRACK_GAP = 0.80          # least gap between two nets on one track
-VIA2_SIZE = 0.20
-STRAP = 0.40              # metal 3 strap width
-STRAP_PITCH = 1.10
-LANDING = 0.50            # metal 3 under a via 3, 0.24 um2 at least
-VIA3_SIZE = 0.20
-UNIT_GAP = 0.70           # diffusion to diffusion between MOS units
-CHANNEL_MARGIN = 0.60     # device metal to the first track
-RESISTOR_PITCH = 2.2
-CAPACITOR_GAP = 2.0
-TAP_SPACING = 12.0        # latch-up: every diffusion within 15 um of a tap
+# ----------------------------------------------------------------- floorplan and rules
+WIDTH = 35.0              # column pitch
+CENTRE = WIDTH / 2
+EDGE = 0.3
+STUB = 0.23               # metal 1 stub, as the generator's stripes
+VIA1_SIZE, VIA1_PAD = 0.15, 0.32
+TRACK, TRACK_PITCH, TRACK_GAP = 0.30, 0.70, 0.80
+VIA2_SIZE, VIA3_SIZE = 0.20, 0.20
+STRAP, STRAP_PITCH, LANDING = 0.40, 1.10, 0.50
+CHANNEL_MARGIN = 0.60
+UNIT_GAP = 0.70           # diffusion to diffusion
+WELL_GAP = 1.40           # n-diffusion to n-well
+PAIR_GAP = 0.50           # bottom plates of a mirrored capacitor pair
+CAP_CLEAR = 1.95          # capm.11 keeps unrelated metal 3 1.34 um from a MIM,
+CAP_SIDE = 1.45           # here measured from the bottom plate's outer edges
+RES_PITCH = 1.00
+RES_SEGMENTS = 2          # a load in two segments, A B B A
 
 
 def snap(value):
@@ -70,8 +72,23 @@ def centred(cell, layer, x, y, width, height):
     rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
-class Collision(Exception):
-    """Two straps of different nets would touch."""
+def via1(cell, x, y, cut=True):
+    # the metal 2 pad is as high as a track, so pads along a track leave no notch
+    centred(cell, MET1, x, y, VIA1_PAD, VIA1_PAD)
+    centred(cell, MET2, x, y, VIA1_PAD, TRACK)
+    if cut:
+        centred(cell, VIA1, x, y, VIA1_SIZE, VIA1_SIZE)
+
+
+def via2(cell, x, y):
+    centred(cell, MET2, x, y, VIA2_SIZE + 0.17, TRACK)
+    centred(cell, VIA2, x, y, VIA2_SIZE, VIA2_SIZE)
+    centred(cell, MET3, x, y, LANDING, LANDING)
+
+
+def mirror_name(name):
+    """The other side's device or net: Xstep_p4 to Xstep_n4, DECISION_N to DECISION_P."""
+    return re.sub(r"_([pnPN])(\d*)$", lambda m: "_" + "npNP"["pnPN".index(m[1])] + m[2], name)
 
 
 # ----------------------------------------------------------------- netlist
@@ -93,7 +110,7 @@ def read_netlist(path):
             lines[-1] += " " + text[1:]
         else:
             lines.append(text)
-    devices = []
+    devices = {}
     for line in lines:
         words = line.split()
         if words[0].lower() == ".subckt" and words[1] == CELL:
@@ -101,8 +118,8 @@ def read_netlist(path):
         elif words[0][0] in "Xx":
             model_at = next(i for i, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
             params = dict(word.split("=") for word in words[model_at + 1:])
-            devices.append(Device(words[0], words[model_at], words[1:model_at],
-                                  {key: float(value) for key, value in params.items()}))
+            devices[words[0]] = Device(words[0], words[model_at].replace("sky130_fd_pr__", ""),
+                                       words[1:model_at], {k: float(v) for k, v in params.items()})
         elif words[0][0] in "CRLVIEGBcrlviegb":
             raise SystemExit(f"{path}: {words[0]} is an ideal element, which the layout cannot draw")
     if ports is None:
@@ -110,128 +127,9 @@ def read_netlist(path):
     return ports, devices
 
 
-# ----------------------------------------------------------------- placement plan
-@dataclass
-class Unit:
-    device: str            # netlist instance, or "" for a dummy or tap
-    model: str
-    w: float
-    l: float
-    drain: str
-    gate: str
-    source: str
-    x: float = 0.0
-    cell: str = ""
-    flipped: bool = False   # gate contact on top, drain and source wired below
-
-
-@dataclass
-class Segment:
-    resistor: str
-    length: float
-    x: float = 0.0
-
-
-def split(device, count):
-    drain, gate, source, _ = device.nodes
-    return [Unit(device.name, device.model, device.params["w"] / count, device.params["l"],
-                 drain, gate, source) for _ in range(count)]
-
-
-def dummy_like(unit, ground):
-    return Unit("", unit.model, unit.w, unit.l, ground, ground, ground)
-
-
-def tap(kind, net):
-    return Unit("", kind, 0, 0, net, "", net)
-
-
-def common_centroid(first, second, ground):
-    """Two matched devices as A B B A between dummies, each in two units."""
-    a, b = split(first, 2), split(second, 2)
-    return [dummy_like(a[0], ground), a[0], b[0], b[1], a[1], dummy_like(a[0], ground)]
-
-
-def interleaved_tails(first, second, ground):
-    """Two tail arrays in one row, 1 2 2 1 repeated, so both share a centroid."""
-    units = []
-    for index in range(max(len(first), len(second))):
-        pair = (first, second) if index % 2 == 0 else (second, first)
-        for group in pair:
-            if index < len(group):
-                units.extend(split(group[index], 1))
-    return [dummy_like(units[0], ground)] + units + [dummy_like(units[0], ground)]
-
-
-def plan(devices):
-    """The row from input to latch, each clamp pair in an n-well beside its stage."""
-    by_name = {device.name: device for device in devices}
-    used = set()
-
-    def take(name):
-        used.add(name)
-        return by_name[name]
-
-    def take_all(prefix):
-        names = sorted((name for name in by_name if name.startswith(prefix)),
-                       key=lambda name: int(name.rsplit("_", 1)[1]))
-        return [take(name) for name in names]
-
-    def singles(*names):
-        return [unit for name in names if name in by_name for unit in split(take(name), 1)]
-
-    def island(*names):
-        return [tap("ntap", "VDD")] + singles(*names)
-
-    row = [tap("ptap", "VSS")] + singles("Xinput_switch_p", "Xinput_switch_n")
-    row += [tap("ptap", "VSS")] + singles("Xlimit1_p")
-    row += common_centroid(take("Xinput1_p"), take("Xinput1_n"), "VSS") + singles("Xlimit1_n")
-    row += island("Xclamp1_p", "Xclamp1_n")
-    row += [tap("ptap", "VSS")] + interleaved_tails(take_all("Xtail1_"), take_all("Xtail2_"), "VSS")
-    row += [tap("ptap", "VSS")] + singles("Xlimit2_p")
-    row += common_centroid(take("Xinput2_p"), take("Xinput2_n"), "VSS") + singles("Xlimit2_n")
-    row += island("Xclamp2_p", "Xclamp2_n")
-    row += [tap("ptap", "VSS")] + singles("Xlatch_tail")
-    row += common_centroid(take("Xlatch_input_p"), take("Xlatch_input_n"), "VSS")
-    row += singles("Xcross_nmos_p", "Xcross_nmos_n")
-    row += island("Xclamp3_p", "Xclamp3_n", "Xcross_pmos_p", "Xcross_pmos_n", "Xreset_out_p",
-                  "Xreset_out_n", "Xreset_drain_p", "Xreset_drain_n")
-
-    # Devices that the plan does not name go at the end, n-channel first
-    rest = [device for device in devices if device.name not in used
-            and not device.model.endswith(("res_high_po", "cap_mim_m3_1"))]
-    rest.sort(key=lambda device: "pfet" in device.model)
-    for device in rest:
-        if "pfet" in device.model and row[-1].model not in ("pfet", "ntap") and "pfet" not in row[-1].model:
-            row.append(tap("ntap", "VDD"))
-        row += split(take(device.name), 1)
-    row.append(tap("ntap" if "pfet" in row[-1].model or row[-1].model == "ntap" else "ptap",
-                   "VDD" if "pfet" in row[-1].model or row[-1].model == "ntap" else "VSS"))
-
-    # A switch on a floating node (a storage capacitor's top plate) is drawn
-    # upside down, so that the node stays in the lower channel with the gates
-    floating = {device.nodes[0] for device in devices
-                if device.model.endswith("cap_mim_m3_1") and device.nodes[1] != "VSS"}
-    for unit in row:
-        if unit.device and unit.gate not in floating and {unit.drain, unit.source} & floating:
-            unit.flipped = True
-
-    for unit in row:
-        if unit.device:
-            bulk = by_name[unit.device].nodes[3]
-            expected = "VDD" if "pfet" in unit.model else "VSS"
-            if bulk != expected:
-                raise SystemExit(f"{unit.device}: body on {bulk}, the row only has {expected}")
-
-    resistors = [device for device in devices if device.model.endswith("res_high_po")]
-    capacitors = [device for device in devices if device.model.endswith("cap_mim_m3_1")]
-    return row, resistors, capacitors
-
-
 # ----------------------------------------------------------------- device cells from Magic
-def cell_name(model, w, l):
-    short = model.replace("sky130_fd_pr__", "")
-    return f"{short}_w{w:.3f}_l{l:.3f}".replace(".", "p")
+def cell_name(model, w, l, flipped=False):
+    return f"{model}_w{w:.3f}_l{l:.3f}".replace(".", "p") + ("_flipped" if flipped else "")
 
 
 def generate(requests, folder):
@@ -246,10 +144,8 @@ def generate(requests, folder):
     # gencell edits an existing instance of the same name, so every call
     # gets its own
     for number, (name, (model, options)) in enumerate(sorted(requests.items())):
-        script.append(f"make {name} sky130::{model} device{number} {options}")
-    script.append("load devices")
-    for name in sorted(requests):
-        script.append(f"getcell {name}")
+        script.append(f"make {name} sky130::sky130_fd_pr__{model} device{number} {options}")
+    script += ["load devices"] + [f"getcell {name}" for name in sorted(requests)]
     script += ["gds write devices.gds", "quit -noprompt"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "devices.tcl").write_text("\n".join(script) + "\n")
@@ -267,435 +163,500 @@ def generate(requests, folder):
     return cells
 
 
-def shapes(cell, layer):
+def boxes(cell, layer):
     return [polygon.bounding_box() for polygon in cell.polygons
             if (polygon.layer, polygon.datatype) == layer]
 
 
+# ----------------------------------------------------------------- row items
 @dataclass
-class MosGeometry:
-    left: tuple            # metal 1 stripe boxes
-    right: tuple
-    gate: tuple            # metal 1 gate pad
-    extent: tuple          # everything but wells and implants
+class Item:
+    kind: str               # mos, ptap, ntap, cap
+    device: str = ""        # netlist instance, "" for a dummy or tap
+    model: str = ""
+    w: float = 0.0
+    l: float = 0.0
+    nets: tuple = ()        # mos: drain gate source; tap: net; cap: top bottom
+    flipped: bool = False   # mos: gate contact on top; cap: top plate leaves downwards
+    mirrored: bool = False  # reflected about its own vertical axis
+    down: bool = False      # cap: bottom plate leaves downwards
 
 
-def mos_geometry(cell):
-    diff = shapes(cell, DIFF)[0]
-    metal = sorted(shapes(cell, MET1), key=lambda box: box[0][0])
-    gate = [box for box in metal if box[1][1] < diff[0][1] + 1e-6 or box[0][1] > diff[1][1] - 1e-6]
-    stripes = [box for box in metal if box not in gate]
-    if len(gate) != 1 or len(stripes) != 2:
-        raise SystemExit(f"{cell.name}: expected two stripes and one gate pad on metal 1")
-    boxes = shapes(cell, DIFF) + shapes(cell, POLY) + shapes(cell, MET1) + shapes(cell, LI)
-    extent = (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
-              max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
-    return MosGeometry(stripes[0], stripes[1], gate[0], extent)
-
-
-# ----------------------------------------------------------------- drawing
 @dataclass
 class Pin:
     net: str
     x: float
-    y: float               # where the stub leaves the device
+    y: float
+    up: bool                # into the channel above the row, else below
+    metal3: bool = False    # a strap on metal 3, else a stub on metal 1
+    channel: int = 0
 
 
 @dataclass
-class Channel:
-    name: str
-    low: float
-    high: float = 0.0
-    pins: list = field(default_factory=list)
-    tracks: dict = field(default_factory=dict)   # net -> y
-    spans: dict = field(default_factory=dict)    # net -> (x0, x1)
+class Row:
+    cell: gdstk.Cell
+    pins: list
+    bottom: float
+    top: float
+    blocked: list           # x spans that metal 3 straps must avoid
+    y: float = 0.0
 
 
-class Layout:
+class Core:
     def __init__(self, ports, devices, folder):
-        self.ports = ports
-        self.devices = {device.name: device for device in devices}
-        self.folder = folder
+        self.ports, self.devices, self.folder = ports, devices, folder
         self.top = gdstk.Cell(CELL)
-        self.straps = []         # [net, x, y_low, y_high, layer]
-        self.row, self.resistors, self.capacitors = plan(devices)
 
-    # ------------------------------------------------------------- devices
-    def build_cells(self):
+    # ------------------------------------------------------------- items
+    def mos(self, name, mirrored=False, flipped=False, w=None):
+        device = self.devices[name]
+        self.drawn.add(name)
+        return Item("mos", name, device.model, w or device.params["w"], device.params["l"],
+                    tuple(device.nodes[:3]), flipped, mirrored)
+
+    def split(self, name, count, **options):
+        return [self.mos(name, w=self.devices[name].params["w"] / count, **options) for _ in range(count)]
+
+    def dummy(self, like):
+        ground = "VDD" if "pfet" in like.model else "VSS"
+        return Item("mos", "", like.model, like.w, like.l, (ground,) * 3, like.flipped)
+
+    def cap(self, name, mirrored=False, top_down=False, bottom_down=False):
+        self.drawn.add(name)
+        device = self.devices[name]
+        return Item("cap", name, device.model, device.params["w"], device.params["l"],
+                    tuple(device.nodes[:2]), top_down, mirrored, bottom_down)
+
+    @staticmethod
+    def tap(kind, flipped=False):
+        return Item(kind, nets=("VDD" if kind == "ntap" else "VSS",), flipped=flipped)
+
+    def mirrored(self, items):
+        """The right half of a row whose left half is given, outermost first."""
+        right = []
+        for item in reversed(items):
+            device = mirror_name(item.device) if item.device else ""
+            if device and device != item.device:
+                self.drawn.add(device)
+                nets = tuple(self.devices[device].nodes[:len(item.nets)])
+            else:
+                nets = item.nets
+            right.append(Item(item.kind, device, item.model, item.w, item.l, nets,
+                              item.flipped, not item.mirrored, item.down))
+        return right
+
+    # ------------------------------------------------------------- floorplan
+    def plan(self):
+        """Rows from the bottom up; row k lies between channels k and k + 1."""
+        self.drawn = set()
+        mos, split, cap, tap = self.mos, self.split, self.cap, self.tap
+
+        def stage(number):
+            first, second = split(f"Xinput{number}_p", 2), split(f"Xinput{number}_n", 2)
+            pair = [first[0], second[0], second[1], first[1]]
+            return [tap("ptap"), mos(f"Xlimit{number}_p"), self.dummy(pair[0]), *pair,
+                    self.dummy(pair[0]), mos(f"Xlimit{number}_n"), tap("ptap")]
+
+        pool = {number: [f"Xtail{number}_{k}" for k in range(6, 0, -1)] for number in "12"}
+
+        def tails(order):
+            row = [mos(pool[number].pop()) for number in order]
+            return [tap("ptap"), self.dummy(row[0]), *row, self.dummy(row[0]), tap("ptap")]
+
+        # beside the strips a row is centred or packed to the strips' side,
+        # which leaves the other side free for straps past capacitors
+        rows = [
+            ("middle", [tap("ntap"), mos("Xclamp1_p"), mos("Xclamp1_n"),
+                        cap("Xinput_cap_p"), cap("Xinput_cap_n", mirrored=True)]),
+            ("middle", stage(1) + [mos("Xinput_switch_p", flipped=True), mos("Xinput_switch_n", flipped=True),
+                                   tap("ptap")]),
+        ]
+        # the tails of both stages on one centroid, three rows of 1 2 2 1, 2 1 1 2, 1 2 2 1
+        rows += [("middle", tails("1221")), ("middle", tails("2112")), ("middle", tails("1221"))]
+        rows += [
+            ("left", [cap("Xstore1_p", bottom_down=True), cap("Xstore1_n", mirrored=True, bottom_down=True)]),
+            ("middle", stage(2) + [mos("Xclamp2_p", flipped=True), mos("Xclamp2_n", flipped=True),
+                                   tap("ntap", True)]),
+            ("left", [cap("Xkickback_p", top_down=True, bottom_down=True),
+                      cap("Xkickback_n", mirrored=True, top_down=True, bottom_down=True)]),
+        ]
+        self.middle_rows = len(rows)
+        rows.append(("centre", [cap("Xstore2_p", bottom_down=True),
+                                cap("Xstore2_n", mirrored=True, bottom_down=True)]))
+
+        # latch, mirrored about the centre line; the tail is split in two halves
+        steps = [mos(f"Xstep_p{k}") for k in range(5)]
+        tail = mos("Xlatch_tail", w=self.devices["Xlatch_tail"].params["w"] / 2)
+        left = [tap("ptap"), *steps, mos("Xcross_nmos_p"), mos("Xlatch_input_p"), tail]
+        rows.append(("centre", left + [tap("ptap")] + self.mirrored(left)))
+        left = [mos("Xclamp3_p", flipped=True), mos("Xreset_drain_p", flipped=True),
+                mos("Xreset_out_p", flipped=True, mirrored=True), mos("Xcross_pmos_p", flipped=True)]
+        rows.append(("centre", left + [tap("ntap", True)] + self.mirrored(left)))
+
+        resistors = [name for name, device in self.devices.items() if device.model.startswith("res_")]
+        missing = set(self.devices) - self.drawn - set(resistors)
+        if missing:
+            raise SystemExit("the floorplan does not place " + ", ".join(sorted(missing)))
+        return rows, sorted(resistors)
+
+    # ------------------------------------------------------------- cells
+    def build_cells(self, rows, resistors):
         requests = {}
-        for unit in self.row:
-            if unit.model in ("ptap", "ntap"):
-                continue
-            unit.cell = cell_name(unit.model, unit.w, unit.l) + ("_flipped" if unit.flipped else "")
-            contacts = "topc 1 botc 0" if unit.flipped else "topc 0 botc 1"
-            requests[unit.cell] = (unit.model, f"w {unit.w:.3f} l {unit.l:.3f} nf 1 guard 0 {contacts}")
-        self.segments = {}
-        for resistor in self.resistors:
-            count = 4
-            length = resistor.params["l"] / count
-            width = resistor.params["w"]
-            if abs(width - 0.35) > 1e-6:
-                raise SystemExit(f"{resistor.name}: only 0.35 um res_high_po is drawn")
-            name = cell_name("res_high_po_0p35", width, length)
-            requests[name] = ("sky130_fd_pr__res_high_po_0p35", f"l {length:.3f} guard 0")
-            self.segments[resistor.name] = [Segment(resistor.name, length) for _ in range(count)]
-            self.resistor_cell = name
-        for capacitor in self.capacitors:
-            w, l = capacitor.params["w"], capacitor.params["l"]
-            name = cell_name("cap_mim_m3_1", w, l)
-            requests[name] = ("sky130_fd_pr__cap_mim_m3_1", f"w {w:.3f} l {l:.3f}")
+        for item in (item for _, row in rows for item in row):
+            if item.kind == "mos":
+                contacts = "topc 1 botc 0" if item.flipped else "topc 0 botc 1"
+                requests[cell_name(item.model, item.w, item.l, item.flipped)] = \
+                    (item.model, f"w {item.w:.3f} l {item.l:.3f} nf 1 guard 0 {contacts}")
+            elif item.kind == "cap":
+                requests[cell_name(item.model, item.w, item.l)] = (item.model, f"w {item.w:.3f} l {item.l:.3f}")
+        for name in resistors:
+            device = self.devices[name]
+            if abs(device.params["w"] - 0.35) > 1e-6:
+                raise SystemExit(f"{name}: only 0.35 um res_high_po is drawn")
+            length = device.params["l"] / RES_SEGMENTS
+            requests[cell_name("res_high_po_0p35", 0.35, length)] = ("res_high_po_0p35", f"l {length:.3f} guard 0")
         self.cells = generate(requests, self.folder)
 
-    # ------------------------------------------------------------- MOS row
-    def place_row(self):
-        x = 0.0
-        self.pins_up, self.pins_down = [], []
-        self.row_top, self.row_bottom = 0.0, 0.0
-        self.last_tap = 0.0
-        wells, well_start = [], None
-        for unit in self.row:
-            in_well = unit.model == "ntap" or "pfet" in unit.model
-            if in_well and well_start is None:
-                x += 1.4                          # n-diffusion to n-well
-                well_start = x - 0.7
-            elif not in_well and well_start is not None:
-                wells.append((well_start, x - UNIT_GAP + 0.7))
-                well_start = None
-                x += 1.4 - UNIT_GAP
-            if unit.model in ("ptap", "ntap"):
-                x = self.draw_tap(unit, x)
-                continue
-            if x - self.last_tap > TAP_SPACING:
-                x = self.draw_tap(tap("ntap" if in_well else "ptap", "VDD" if in_well else "VSS"), x)
-            geometry = mos_geometry(self.cells[unit.cell])
-            origin = x - geometry.extent[0]
-            unit.x = origin
-            self.top.add(gdstk.Reference(self.cells[unit.cell], (snap(origin), 0)))
-            pad = geometry.gate
-            gate_x = origin + (pad[0][0] + pad[1][0]) / 2
-            for stripe, net in ((geometry.left, unit.drain), (geometry.right, unit.source)):
-                centre = origin + (stripe[0][0] + stripe[1][0]) / 2
-                if unit.flipped:
-                    self.pins_down.append(Pin(net, centre, stripe[0][1]))
-                else:
-                    self.pins_up.append(Pin(net, centre, stripe[1][1]))
-            if unit.flipped:
-                self.pins_up.append(Pin(unit.gate, gate_x, pad[1][1]))
-            else:
-                self.pins_down.append(Pin(unit.gate, gate_x, pad[0][1]))
-            self.row_top = max(self.row_top, geometry.extent[3])
-            self.row_bottom = min(self.row_bottom, geometry.extent[1])
-            x = origin + geometry.extent[2] + UNIT_GAP
-        if well_start is not None:
-            wells.append((well_start, x - UNIT_GAP + 0.7))
-        self.row_width = x
-        for start, end in wells:
-            rect(self.top, NWELL, start, self.row_bottom - 0.35, end, self.row_top + 0.35)
+    def extent(self, item):
+        """x0, x1, y0, y1 of what neighbours must clear, in the item's own frame."""
+        if item.kind in ("ptap", "ntap"):
+            return -0.33, 0.33, -0.635, 0.635
+        cell = self.cells[cell_name(item.model, item.w, item.l, item.flipped and item.kind == "mos")]
+        if item.kind == "cap":
+            (x0, y0), (x1, y1) = max(boxes(cell, MET3), key=lambda box: box[1][0] - box[0][0])
+            return x0, x1, y0 - CAP_CLEAR, y1 + CAP_CLEAR
+        shapes = boxes(cell, DIFF) + boxes(cell, POLY) + boxes(cell, MET1) + boxes(cell, LI)
+        x0, x1 = min(b[0][0] for b in shapes), max(b[1][0] for b in shapes)
+        if item.mirrored:
+            x0, x1 = -x1, -x0
+        return x0, x1, min(b[0][1] for b in shapes), max(b[1][1] for b in shapes)
 
-    def draw_tap(self, unit, x):
-        """A column of substrate or well contacts, its metal 1 up to the channel."""
-        height = 1.02
-        centre = x + 0.33
-        middle = 0.35
-        implant = PSDM if unit.model == "ptap" else NSDM
-        centred(self.top, TAP, centre, middle, 0.41, height)
-        centred(self.top, implant, centre, middle, 0.66, height + 0.25)
-        centred(self.top, LI, centre, middle, 0.33, height - 0.02)
+    # ------------------------------------------------------------- one row
+    def build_row(self, items, align, index):
+        cell = gdstk.Cell(f"{CELL}_row{index}")
+        in_well = [item.kind == "ntap" or item.model.startswith("pfet") for item in items]
+        extents = [self.extent(item) for item in items]
+        gaps = []
+        for k in range(len(items) - 1):
+            if "cap" in (items[k].kind, items[k + 1].kind):
+                gaps.append(1.2 if items[k].kind != items[k + 1].kind else PAIR_GAP)
+            else:
+                gaps.append(UNIT_GAP + (WELL_GAP if in_well[k] != in_well[k + 1] else 0))
+        width = sum(x1 - x0 for x0, x1, _, _ in extents) + sum(gaps)
+        x = {"centre": CENTRE - width / 2, "left": self.middle_x,
+             "middle": (self.middle_x + WIDTH - EDGE - width) / 2}[align]
+        start = x
+        pins, blocked, wells = [], [], []
+        for k, (item, (x0, x1, y0, y1)) in enumerate(zip(items, extents)):
+            origin = x - x0
+            sign = -1 if item.mirrored else 1
+            if item.kind in ("ptap", "ntap"):
+                self.draw_tap(cell, item, origin, pins)
+            elif item.kind == "mos":
+                self.draw_mos(cell, item, origin, sign, pins)
+            else:
+                self.draw_cap(cell, item, origin, sign, pins)
+                blocked.append((x - CAP_SIDE, x + x1 - x0 + CAP_SIDE))
+            if in_well[k]:
+                if not wells or wells[-1][2] != k - 1:
+                    wells.append([x - 0.7, 0, k, y0, y1])
+                wells[-1][1:] = [x + x1 - x0 + 0.7, k, min(wells[-1][3], y0), max(wells[-1][4], y1)]
+            x += x1 - x0 + (gaps[k] if k < len(gaps) else 0)
+        for left, right, _, y0, y1 in wells:
+            rect(cell, NWELL, left, y0 - 0.35, right, y1 + 0.35)
+        bottom = min(y0 for _, _, y0, _ in extents)
+        top = max(y1 for _, _, _, y1 in extents)
+        return Row(cell, pins, bottom, top, blocked), (start, start + width)
+
+    def draw_tap(self, cell, item, x, pins):
+        """A column of substrate or well contacts, its metal 1 towards a channel."""
+        implant = PSDM if item.kind == "ptap" else NSDM
+        centred(cell, TAP, x, 0, 0.41, 1.02)
+        centred(cell, implant, x, 0, 0.66, 1.27)
+        centred(cell, LI, x, 0, 0.33, 1.0)
         for step in (-1, 0, 1):
-            centred(self.top, LICON, centre, middle + step * 0.34, 0.17, 0.17)
+            centred(cell, LICON, x, step * 0.34, 0.17, 0.17)
         for step in (-0.5, 0.5):
-            centred(self.top, MCON, centre, middle + step * 0.48, 0.17, 0.17)
-        centred(self.top, MET1, centre, middle, 0.29, 0.17 + 0.48 + 0.12)
-        self.pins_up.append(Pin(unit.drain, centre, middle + (0.17 + 0.48 + 0.12) / 2))
-        self.last_tap = x
-        return x + 0.66 + UNIT_GAP
+            centred(cell, MCON, x, step * 0.48, 0.17, 0.17)
+        centred(cell, MET1, x, 0, 0.29, 0.77)
+        pins.append(Pin(item.nets[0], x, -0.385 if item.flipped else 0.385, not item.flipped))
+
+    def draw_mos(self, cell, item, x, sign, pins):
+        device = self.cells[cell_name(item.model, item.w, item.l, item.flipped)]
+        cell.add(gdstk.Reference(device, (snap(x), 0), rotation=pi if sign < 0 else 0, x_reflection=sign < 0))
+        diff = boxes(device, DIFF)[0]
+        metal = sorted(boxes(device, MET1), key=lambda box: box[0][0])
+        gate = [box for box in metal if box[1][1] < diff[0][1] + 1e-6 or box[0][1] > diff[1][1] - 1e-6]
+        stripes = [box for box in metal if box not in gate]
+        if len(gate) != 1 or len(stripes) != 2:
+            raise SystemExit(f"{device.name}: expected two stripes and one gate pad on metal 1")
+        drain, gate_net, source = item.nets
+        for box, net in zip(stripes, (drain, source)):
+            centre = x + sign * (box[0][0] + box[1][0]) / 2
+            pins.append(Pin(net, centre, box[0][1] if item.flipped else box[1][1], not item.flipped))
+        box = gate[0]
+        pins.append(Pin(gate_net, x + sign * (box[0][0] + box[1][0]) / 2,
+                        box[1][1] if item.flipped else box[0][1], item.flipped))
+
+    def draw_cap(self, cell, item, x, sign, pins):
+        """The top plate rises on metal 4 to a via 3 landing 1.6 um beyond the
+        bottom plate (capm.11). The bottom plate leaves on its own metal 3 from
+        the side where it reaches beyond the MIM, which faces the pair's twin."""
+        device = self.cells[cell_name(item.model, item.w, item.l)]
+        cell.add(gdstk.Reference(device, (snap(x), 0), rotation=pi if sign < 0 else 0, x_reflection=sign < 0))
+        (px0, py0), (px1, py1) = max(boxes(device, MET3), key=lambda box: box[1][0] - box[0][0])
+        (tx0, ty0), (tx1, ty1) = max(boxes(device, MET4), key=lambda box: box[1][0] - box[0][0])
+        capm = boxes(device, CAPM)[0]
+        top, bottom = item.nets
+        top_x, bottom_x = x + sign * (tx1 - 0.6), x + sign * (capm[1][0] + px1) / 2
+        direction = -1 if item.flipped else 1
+        landing = direction * (py1 + 1.6)
+        rect(cell, MET4, top_x - 0.35, direction * (ty1 - 0.5), top_x + 0.35, landing + direction * 0.35)
+        centred(cell, VIA3, top_x, landing, VIA3_SIZE, VIA3_SIZE)
+        centred(cell, MET3, top_x, landing, STRAP + 0.1, STRAP + 0.1)
+        pins.append(Pin(top, top_x, landing, not item.flipped, True))
+        pins.append(Pin(bottom, bottom_x, py0 + 0.3 if item.down else py1 - 0.3, not item.down, True))
 
     # ------------------------------------------------------------- resistors
-    def resistor_block(self, first, second):
-        """Two matched loads as four series segments each, A B B A B A A B.
+    def strip(self, first, second, x, ends_up, channel):
+        """Two loads as A B B A segments along the column, both ends of each
+        chain on one side. Returns the end pins, their y from the strip's foot,
+        and a function that draws the strip with its foot at a given y."""
+        segment = self.cells[cell_name("res_high_po_0p35", 0.35, self.devices[first].params["l"] / RES_SEGMENTS)]
+        pads = sorted(boxes(segment, MET1), key=lambda box: box[0][1])
+        offset = -pads[0][0][1]
+        columns = [x + k * RES_PITCH for k in range(4)]
+        near, far = (pads[-1], pads[0]) if ends_up else (pads[0], pads[-1])
+        edge = offset + (near[1][1] if ends_up else near[0][1])
+        pins = [Pin(self.devices[name].nodes[node], column, edge, ends_up, channel=channel)
+                for column, name, node in zip(columns, (first, second, second, first), (0, 0, 1, 1))]
 
-        Chains end at the bottom pads, where a via stack meets a metal 4
-        strap, which passes over the capacitors' metal 3 straps. Jumpers of the first load sit on the upper part of the pads
-        and those of the second on the middle, so they pass each other.
-        """
-        cell = self.cells[self.resistor_cell]
-        metal = sorted(shapes(cell, MET1), key=lambda box: box[0][1])
-        bottom_pad, top_pad = metal[0], metal[-1]
-        block = gdstk.Cell(f"{CELL}_{first.name[1:]}")
-        a, b = self.segments[first.name], self.segments[second.name]
-        order = [a[0], b[0], b[1], a[1], b[2], a[2], a[3], b[3]]
-        offset = -bottom_pad[0][1]
-        for index, segment in enumerate(order):
-            segment.x = index * RESISTOR_PITCH
-            block.add(gdstk.Reference(cell, (snap(segment.x), snap(offset))))
-        bottom = (0.0, bottom_pad[1][1] - bottom_pad[0][1])
-        top = (offset + top_pad[0][1], offset + top_pad[1][1])
+        def draw(y):
+            for column in columns:
+                self.top.add(gdstk.Reference(segment, (snap(column), snap(y + offset))))
+            # far jumpers: A on metal 2 over B's pads, B on metal 1
+            low, high = [y + offset + far[0][1] + level * (far[1][1] - far[0][1]) for level in (0.3, 0.75)]
+            via1(self.top, columns[0], high)
+            via1(self.top, columns[3], high)
+            rect(self.top, MET2, columns[0], high - VIA1_PAD / 2, columns[3], high + VIA1_PAD / 2)
+            rect(self.top, MET1, columns[1] - 0.125, low - 0.15, columns[2] + 0.125, low + 0.15)
+            for pin in pins:
+                pin.y += y
+        return pins, pads[-1][1][1] - pads[0][0][1], draw
 
-        ends = []
-        for level, resistor in ((0.8, first), (0.5, second)):
-            segments = self.segments[resistor.name]
-            for index in range(len(segments) - 1):
-                pads = top if index % 2 == 0 else bottom
-                y = pads[0] + level * (pads[1] - pads[0])
-                self.jumper(block, segments[index].x, segments[index + 1].x, y)
-            for segment, net in ((segments[0], resistor.nodes[0]), (segments[-1], resistor.nodes[1])):
-                y = bottom[0] + 0.2
-                centred(block, MET1, segment.x, y, VIA1_PAD_X, VIA1_PAD_Y)
-                centred(block, VIA1, segment.x, y, VIA1_SIZE, VIA1_SIZE)
-                centred(block, MET2, segment.x, y, VIA1_PAD_X + 0.05, VIA1_PAD_Y + 0.05)
-                centred(block, VIA2, segment.x, y, VIA2_SIZE, VIA2_SIZE)
-                centred(block, MET3, segment.x, y, LANDING, LANDING)
-                centred(block, VIA3, segment.x, y, VIA3_SIZE, VIA3_SIZE)
-                centred(block, MET4, segment.x, y, STRAP, STRAP)
-                ends.append((net, segment.x, y))
-        width = (len(order) - 1) * RESISTOR_PITCH
-        return block, ends, width, top[1]
+    # ------------------------------------------------------------- straps and tracks
+    def place_straps(self, rows):
+        """One metal 3 strap for each net in more than one channel, where it
+        adds the least track length, clear of capacitors and other straps."""
+        channels = {}
+        for pin in self.pins:
+            channels.setdefault(pin.net, set()).add(pin.channel)
+        taken = [(pin.x, pin.channel, pin.channel, pin.net) for pin in self.pins if pin.metal3]
+        self.straps = {}
 
-    def jumper(self, cell, x0, x1, y):
-        for x in (x0, x1):
-            centred(cell, MET1, x, y, VIA1_PAD_X, VIA1_PAD_Y)
-            centred(cell, VIA1, x, y, VIA1_SIZE, VIA1_SIZE)
-        x0, x1, y = snap(x0), snap(x1), snap(y)
-        rect(cell, MET2, x0 - VIA1_PAD_Y / 2, y - VIA1_PAD_Y / 2, x1 + VIA1_PAD_Y / 2, y + VIA1_PAD_Y / 2)
+        def free(net, x, low, high):
+            # beside the strips only the bottom channel and the one over
+            # the kickback row may reach over them
+            beside = any(0 < number < self.middle_rows for number in channels[net])
+            if not (self.middle_x if beside else EDGE) + STRAP / 2 <= x <= WIDTH - EDGE - STRAP / 2:
+                return False
+            if any(a <= x <= b for row in rows[low:high] for a, b in row.blocked):
+                return False
+            return all(other == net or abs(x - at) >= STRAP_PITCH or high < lo or hi < low
+                       for at, lo, hi, other in taken)
 
-    # ------------------------------------------------------------- capacitors
-    def capacitor_pairs(self):
-        by_name = {capacitor.name: capacitor for capacitor in self.capacitors}
-        pairs = [(by_name[name], by_name[name[:-2] + "_n"]) for name in sorted(by_name)
-                 if name.endswith("_p") and name[:-2] + "_n" in by_name]
-        paired = {capacitor.name for pair in pairs for capacitor in pair}
-        if paired != set(by_name):
-            raise SystemExit("unpaired capacitors: " + ", ".join(sorted(set(by_name) - paired)))
-        return pairs
+        def cost(net, x):
+            total = 0.0
+            for number in channels[net]:
+                xs = [pin.x for pin in self.pins if pin.net == net and pin.channel == number] + [x]
+                total += max(xs) - min(xs)
+            return total
 
-    def capacitor_group(self, first, second):
-        """A matched pair between two dummies of its size, D A B D, so both
-        see the same surroundings."""
-        block = gdstk.Cell(f"{CELL}_{first.name[1:-2]}")
-        pins = []
-        x = 0.0
-        for kind, capacitor in (("dummy", first), ("", first), ("", second), ("dummy", first)):
-            cell = self.cells[cell_name("cap_mim_m3_1", capacitor.params["w"], capacitor.params["l"])]
-            bottom_plate = shapes(cell, MET3)[0]
-            top_plate = max(shapes(cell, MET4), key=lambda box: (box[1][0] - box[0][0]))
-            origin_x = x - bottom_plate[0][0]
-            origin_y = -bottom_plate[1][1]
-            block.add(gdstk.Reference(cell, (snap(origin_x), snap(origin_y))))
-            top_net, bottom_net = ("VSS", "VSS") if kind else capacitor.nodes[:2]
-            bottom_x = origin_x + bottom_plate[0][0] + 0.6
-            top_x = origin_x + top_plate[1][0] - 0.6
+        nets = sorted((net for net in channels if len(channels[net]) > 1),
+                      key=lambda net: -(max(channels[net]) - min(channels[net])))
+        for net in nets:
+            if net in self.straps:
+                continue
+            partner = mirror_name(net)
+            pair = partner != net and partner in nets and self.symmetric(net, partner)
+            low, high = min(channels[net]), max(channels[net])
+            best = None
+            for step in range(int((WIDTH - 2 * EDGE) / 0.05) + 1):
+                x = snap(EDGE + step * 0.05)
+                if not free(net, x, low, high):
+                    continue
+                score = cost(net, x)
+                if pair:
+                    twin = snap(2 * CENTRE - x)
+                    if abs(twin - x) < STRAP_PITCH or not free(partner, twin, low, high):
+                        continue
+                    score += cost(partner, twin)
+                if best is None or score < best[0] - 1e-6:
+                    best = (score, x)
+            if best is None:
+                raise SystemExit(f"no room for a strap of {net}")
+            placed = [(net, best[1])] + ([(partner, snap(2 * CENTRE - best[1]))] if pair else [])
+            for name, x in placed:
+                self.straps[name] = (x, low, high)
+                taken.append((x, low, high, name))
 
-            # The top plate rises on metal 4 to a landing pad 1.34 um clear of
-            # the plates (capm.11), where via 3 meets its strap
-            landing = 1.6
-            rect(block, MET4, top_x - 0.35, origin_y + top_plate[1][1] - 0.5, top_x + 0.35, landing + 0.35)
-            centred(block, VIA3, top_x, landing, VIA3_SIZE, VIA3_SIZE)
-            centred(block, MET3, top_x, landing, STRAP + 0.1, STRAP + 0.1)
-            pins.append((bottom_net, bottom_x, -0.5))
-            if kind:
-                rect(block, MET3, top_x - STRAP / 2, -0.5, top_x + STRAP / 2, landing)
+    def symmetric(self, net, partner):
+        mine = sorted((round(2 * CENTRE - pin.x, 2), pin.channel) for pin in self.pins if pin.net == net)
+        theirs = sorted((round(pin.x, 2), pin.channel) for pin in self.pins if pin.net == partner)
+        return mine == theirs
+
+    def assign_tracks(self, count):
+        """Left-edge packing in each channel, track by track from the bottom.
+        Where a stub rising from the row below meets one coming down from the
+        row above, the rising net takes the lower track. A net and its mirror
+        image go on one track, or on two neighbouring ones where they overlap."""
+        self.tracks = [{} for _ in range(count)]
+        self.spans = [{} for _ in range(count)]
+        for pin in self.pins:
+            low, high = self.spans[pin.channel].get(pin.net, (pin.x, pin.x))
+            self.spans[pin.channel][pin.net] = (min(low, pin.x), max(high, pin.x))
+        for net, (x, low, high) in self.straps.items():
+            for number in range(low, high + 1):
+                if net in self.spans[number]:
+                    a, b = self.spans[number][net]
+                    self.spans[number][net] = (min(a, x), max(b, x))
+        for number, spans in enumerate(self.spans):
+            stubs = [pin for pin in self.pins if pin.channel == number and not pin.metal3]
+            lower = {net: set() for net in spans}
+            for rising in (pin for pin in stubs if pin.up):
+                for falling in (pin for pin in stubs if not pin.up and pin.net != rising.net):
+                    if abs(rising.x - falling.x) < VIA1_PAD + 0.14:
+                        lower[falling.net].add(rising.net)
+            placed, track, reserved = self.tracks[number], 0, []
+            while len(placed) < len(spans):
+                used = []
+
+                def fits(net):
+                    return all(spans[net][1] + TRACK_GAP <= a or b + TRACK_GAP <= spans[net][0] for a, b in used)
+
+                def put(net):
+                    placed[net] = track
+                    used.append(spans[net])
+
+                for net in reserved:
+                    put(net)
+                reserved = []
+                ready = sorted((net for net in spans if net not in placed
+                                and all(placed.get(other, track) < track for other in lower[net])),
+                               key=lambda net: (spans[net][0], net))
+                for net in ready:
+                    if net in placed or net in reserved or not fits(net):
+                        continue
+                    partner = mirror_name(net)
+                    twin = spans.get(partner)
+                    if partner == net or not twin or abs(twin[0] + spans[net][1] - 2 * CENTRE) > 0.01:
+                        put(net)
+                    elif partner in ready and partner not in placed:
+                        put(net)
+                        if fits(partner):
+                            put(partner)
+                        else:
+                            reserved.append(partner)
+                track += 1
+                if track > 4 * len(spans) + 4:
+                    raise SystemExit(f"channel {number}: stubs from both sides cross")
+        return [max(tracks.values(), default=-1) + 1 for tracks in self.tracks]
+
+    # ------------------------------------------------------------- drawing the wiring
+    def track_y(self, number, net):
+        return self.channel_y[number] + self.tracks[number][net] * TRACK_PITCH
+
+    def draw_wiring(self):
+        for number, spans in enumerate(self.spans):
+            for net, (low, high) in spans.items():
+                y = self.track_y(number, net)
+                rect(self.top, MET2, low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2)
+        pads = {}
+        for pin in self.pins:
+            y = self.track_y(pin.channel, pin.net)
+            if pin.metal3:
+                rect(self.top, MET3, pin.x - STRAP / 2, min(pin.y, y), pin.x + STRAP / 2, max(pin.y, y))
+                via2(self.top, pin.x, y)
             else:
-                pins.append((top_net, top_x, landing))
-            x = origin_x + bottom_plate[1][0] + CAPACITOR_GAP
-        return block, pins, x - CAPACITOR_GAP
+                rect(self.top, MET1, pin.x - STUB / 2, min(pin.y, y), pin.x + STUB / 2, max(pin.y, y))
+                pads.setdefault((pin.net, snap(y)), []).append(pin.x)
+        # stubs of one net closer than the metal 1 spacing share a joined pad
+        # and, where the cuts would crowd, one via
+        for (net, y), xs in pads.items():
+            xs.sort()
+            last = None
+            for x in xs:
+                crowded = last is not None and x - last < VIA1_SIZE + 0.17
+                via1(self.top, x, y, not crowded)
+                if last is not None and x - last < VIA1_PAD + 0.14:
+                    rect(self.top, MET1, last, y - VIA1_PAD / 2, x, y + VIA1_PAD / 2)
+                last = last if crowded else x
+        for net, (x, low, high) in self.straps.items():
+            ys = [self.track_y(number, net) for number in range(low, high + 1) if net in self.tracks[number]]
+            rect(self.top, MET3, x - STRAP / 2, min(ys) - STRAP / 2, x + STRAP / 2, max(ys) + STRAP / 2)
+            for y in ys:
+                via2(self.top, x, y)
 
-    # ------------------------------------------------------------- channels
-    def assign_tracks(self, channel, straps):
-        spans = {}
-        for pin in channel.pins:
-            low, high = spans.get(pin.net, (pin.x, pin.x))
-            spans[pin.net] = (min(low, pin.x), max(high, pin.x))
-        for net, x, _, _, _ in straps:
-            if net in spans:
-                low, high = spans[net]
-                spans[net] = (min(low, x), max(high, x))
-        # Left-edge packing: each net one interval on the lowest free track.
-        # A floating node (a capacitor's top plate) keeps the tracks beside it
-        # empty over its span, to keep clock and signal coupling off it.
-        floating = {capacitor.nodes[0] for capacitor in self.capacitors if capacitor.nodes[1] != "VSS"}
-        occupied = []                                  # per track: (low, high, floating)
-
-        def clear(number, low, high):
-            if number < 0:
-                return True
-            if number >= len(occupied):
-                return True
-            return all(high + TRACK_GAP <= other_low or other_high + TRACK_GAP <= low
-                       for other_low, other_high, _ in occupied[number])
-
-        def guarded(number, low, high):
-            return any(other_floating and not (high + TRACK_GAP <= other_low or other_high + TRACK_GAP <= low)
-                       for side in (number - 1, number + 1) if 0 <= side < len(occupied)
-                       for other_low, other_high, other_floating in occupied[side])
-
-        for net in sorted(spans, key=lambda net: spans[net][0]):
-            low, high = spans[net]
-            wide = net in floating
-            number = 0
-            while not (clear(number, low, high) and not guarded(number, low, high)
-                       and (not wide or (clear(number - 1, low, high) and clear(number + 1, low, high)))):
-                number += 1
-            while len(occupied) <= number:
-                occupied.append([])
-            occupied[number].append((low, high, wide))
-            channel.tracks[net] = number
-        channel.spans = spans
-        return len(occupied) + (1 if any(wide for _, _, wide in occupied[-1]) else 0) if occupied else 0
-
-    def track_y(self, channel, net):
-        number = channel.tracks[net]
-        if channel.name == "upper":
-            return channel.low + CHANNEL_MARGIN + number * TRACK_PITCH
-        return channel.high - CHANNEL_MARGIN - number * TRACK_PITCH
-
-    def draw_channel(self, channel):
-        for net, (low, high) in channel.spans.items():
-            y = self.track_y(channel, net)
-            rect(self.top, MET2, low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2)
-        for pin in channel.pins:
-            y = self.track_y(channel, pin.net)
-            rect(self.top, MET1, pin.x - STUB / 2, min(pin.y, y), pin.x + STUB / 2, max(pin.y, y))
-            centred(self.top, MET1, pin.x, y, VIA1_PAD_X, VIA1_PAD_Y)
-            centred(self.top, VIA1, pin.x, y, VIA1_SIZE, VIA1_SIZE)
-            centred(self.top, MET2, pin.x, y, VIA1_PAD_X, VIA1_PAD_Y)
-
-    def draw_straps(self, channels):
-        for net, x, bottom, top, layer in self.straps:
-            rect(self.top, layer, x - STRAP / 2, bottom - STRAP / 2, x + STRAP / 2, top + STRAP / 2)
-            for channel in channels:
-                if net not in channel.tracks:
-                    continue
-                y = self.track_y(channel, net)
-                if not bottom - 1e-6 <= y <= top + 1e-6:
-                    continue
-                centred(self.top, VIA2, x, y, VIA2_SIZE, VIA2_SIZE)
-                centred(self.top, MET2, x, y, VIA2_SIZE + 0.17, TRACK)
-                centred(self.top, MET3, x, y, LANDING, LANDING)
-                if layer == MET4:
-                    centred(self.top, VIA3, x, y, VIA3_SIZE, VIA3_SIZE)
+    def label_ports(self):
+        for port in self.ports:
+            number = next((n for n, tracks in enumerate(self.tracks) if port in tracks), None)
+            if number is None:
+                raise SystemExit(f"port {port} has no wire to label")
+            low, _ = self.spans[number][port]
+            y = self.track_y(number, port)
+            self.top.add(gdstk.Label(port, (snap(low), snap(y)), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
+            centred(self.top, MET2_PIN, low, y, 0.2, TRACK)
 
     # ------------------------------------------------------------- whole cell
-    def stage_centre(self, *names):
-        xs = [unit.x for unit in self.row if unit.device in names]
-        return (min(xs) + max(xs)) / 2
-
     def build(self):
-        """Tries the loads at small shifts from their stages until no strap meets another."""
-        self.build_cells()
-        problem = None
-        for step in range(24):
-            shift = (step + 1) // 2 * 0.55 * (1 if step % 2 else -1)
-            self.top = gdstk.Cell(CELL)
-            try:
-                return self.build_at(shift)
-            except Collision as error:
-                problem = error
-        raise SystemExit(f"no placement found: {problem}")
+        plan, resistors = self.plan()
+        self.build_cells(plan, resistors)
+        strip_x = EDGE + 0.64
+        self.middle_x = strip_x + 7 * RES_PITCH + 0.64 + 0.7
+        rows = []
+        for index, (align, items) in enumerate(plan):
+            row, (x0, x1) = self.build_row(items, align, index)
+            if x0 < (self.middle_x if index < self.middle_rows else EDGE) - 1e-6 or x1 > WIDTH - EDGE:
+                raise SystemExit(f"row {index} is {x1 - x0:.2f} um wide, more than its room")
+            for pin in row.pins:
+                pin.channel = index + 1 if pin.up else index
+            rows.append(row)
+        self.pins = [pin for row in rows for pin in row.pins]
 
-    def build_at(self, shift):
-        self.place_row()
-        upper = Channel("upper", self.row_top + 0.2)
-        upper.pins = list(self.pins_up)
-        lower = Channel("lower", 0.0, self.row_bottom - 0.2)
-        lower.pins = list(self.pins_down)
+        # loads: stage 1's ends in the bottom channel, stage 2's in the
+        # channel over the kickback capacitors
+        stages = sorted({name[:-2] for name in resistors})
+        lower, height, draw_lower = self.strip(stages[0] + "_p", stages[0] + "_n", strip_x, False, 0)
+        upper, _, draw_upper = self.strip(stages[1] + "_p", stages[1] + "_n", strip_x + 4 * RES_PITCH,
+                                          True, self.middle_rows)
+        self.pins += lower + upper
+        self.place_straps(rows)
+        counts = self.assign_tracks(len(rows) + 1)
 
-        # Each capacitor pair sits under the devices on its top plates, the
-        # floating side, whose wiring divides the signal
-        groups, cap_pins, cap_end = [], [], -1e9
-        row_pins = upper.pins + lower.pins
-        wanted = []
-        for first, second in self.capacitor_pairs():
-            block, pins, width = self.capacitor_group(first, second)
-            nets = {first.nodes[0], second.nodes[0]}
-            xs = [pin.x for pin in row_pins if pin.net in nets]
-            wanted.append((sum(xs) / len(xs) - width / 2, block, pins, width))
-        for centre, block, pins, width in sorted(wanted, key=lambda group: group[0]):
-            x = max(centre, cap_end + 3.0)
-            groups.append((block, x))
-            cap_pins += [(net, x + local_x, local_y) for net, local_x, local_y in pins]
-            cap_end = x + width
-
-        # loads above their own stage
-        loads = []
-        resistors = self.resistors
-        for first, second in zip(resistors[0::2], resistors[1::2]):
-            block, ends, width, height = self.resistor_block(first, second)
-            drains = {first.nodes[1], second.nodes[1]}
-            inputs = [unit.device for unit in self.row if unit.drain in drains and unit.device]
-            x = self.stage_centre(*inputs) - width / 2 + shift
-            loads.append((block, x, [(net, x + local_x, local_y) for net, local_x, local_y in ends]))
-
-        straps = [[net, x, None, None, MET3] for net, x, _ in cap_pins]
-        for _, _, ends in loads:
-            straps += [[net, x, None, None, MET4] for net, x, _ in ends]
-        crossing = {pin.net for pin in upper.pins} & {pin.net for pin in lower.pins}
-        for net in sorted(crossing - {strap[0] for strap in straps if strap[4] == MET3}):
-            xs = sorted(pin.x for pin in upper.pins + lower.pins if pin.net == net)
-            x = xs[len(xs) // 2]
-            while any(abs(x - strap[1]) < STRAP_PITCH for strap in straps):
-                x += STRAP_PITCH / 2
-            straps.append([net, x, None, None, MET3])
-        self.straps = straps
-
-        lower_tracks = self.assign_tracks(lower, straps)
-        upper_tracks = self.assign_tracks(upper, straps)
-        lower.low = lower.high - 2 * CHANNEL_MARGIN - max(lower_tracks - 1, 0) * TRACK_PITCH
-        upper.high = upper.low + 2 * CHANNEL_MARGIN + max(upper_tracks - 1, 0) * TRACK_PITCH
-
-        # strap ends: tracks, resistor pads and capacitor terminals
-        ends = {id(strap): [] for strap in straps}
-        res_y = upper.high + 1.0
-        for block, x, pins in loads:
-            self.top.add(gdstk.Reference(block, (snap(x), snap(res_y))))
-        res_points = [(net, x, res_y + y) for _, _, pins in loads for net, x, y in pins]
-        cap_y = lower.low - 3.0
-        for block, x in groups:
-            self.top.add(gdstk.Reference(block, (snap(x), snap(cap_y))))
-        cap_points = [(net, x, cap_y + y) for net, x, y in cap_pins]
-        for strap, (net, x, y) in zip(straps, cap_points + res_points):
-            ends[id(strap)].append(y)
-        for strap in straps:
-            net = strap[0]
-            channels = (upper,) if strap[4] == MET4 else (upper, lower)
-            ys = ends[id(strap)] + [self.track_y(channel, net) for channel in channels
-                                    if net in channel.tracks]
-            strap[2], strap[3] = min(ys), max(ys)
-
-        # metal 3 straps must not meet each other, nor the metal 3 landing
-        # pads where a metal 4 strap drops to its track
-        for index, first in enumerate(straps):
-            for second in straps[index + 1:]:
-                if first[0] == second[0]:
-                    continue
-                if first[4] == second[4] and abs(first[1] - second[1]) < STRAP_PITCH \
-                        and first[2] < second[3] and second[2] < first[3]:
-                    raise Collision(f"straps of {first[0]} and {second[0]} collide at x {first[1]:.2f}")
-                if first[4] != second[4]:
-                    high, low = (first, second) if first[4] == MET4 else (second, first)
-                    landing = self.track_y(upper, high[0])
-                    if abs(high[1] - low[1]) < STRAP_PITCH and low[2] - 1.0 < landing < low[3] + 1.0:
-                        raise Collision(f"the load strap of {high[0]} lands on the strap of {low[0]}"
-                                        f" at x {high[1]:.2f}")
-
-        self.draw_channel(upper)
-        self.draw_channel(lower)
-        self.draw_straps([upper, lower])
-        self.label_ports(upper, lower)
+        # stack from the bottom, padded above the first channel until the
+        # strips fit beside the middle rows
+        heights = [2 * CHANNEL_MARGIN + max(count - 1, 0) * TRACK_PITCH for count in counts]
+        beside = sum(row.top - row.bottom for row in rows[:self.middle_rows]) + sum(heights[1:self.middle_rows])
+        padding = max(0.0, height + 0.5 - beside)
+        y, self.channel_y = 0.0, []
+        for number, height_here in enumerate(heights):
+            self.channel_y.append(y + CHANNEL_MARGIN)
+            y += height_here
+            if number == 0:
+                foot, y = y, y + padding
+            if number == self.middle_rows:
+                draw_upper(y - height_here - height)
+            if number < len(rows):
+                row = rows[number]
+                row.y = y - row.bottom
+                y = row.y + row.top
+                self.top.add(gdstk.Reference(row.cell, (0, snap(row.y))))
+                for pin in row.pins:
+                    pin.y += row.y
+        draw_lower(foot)
+        self.draw_wiring()
+        self.label_ports()
         return self.top
-
-    def label_ports(self, upper, lower):
-        for port in self.ports:
-            for channel in (upper, lower):
-                if port in channel.tracks:
-                    low, _ = channel.spans[port]
-                    y = self.track_y(channel, port)
-                    self.top.add(gdstk.Label(port, (snap(low), snap(y)), layer=MET2_LABEL[0],
-                                             texttype=MET2_LABEL[1]))
-                    centred(self.top, MET2_PIN, low, y, 0.2, TRACK)
-                    break
-            else:
-                raise SystemExit(f"port {port} has no wire to label")
-
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -704,13 +665,14 @@ def main():
     arguments = parser.parse_args()
     folder = Path(arguments.out)
     ports, devices = read_netlist(Path(arguments.netlist))
-    layout = Layout(ports, devices, folder)
-    top = layout.build()
+    core = Core(ports, devices, folder)
+    top = core.build()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
     out = folder / f"{CELL}.gds"
     library.write_gds(str(out))
-    print(f"wrote {out}")
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"wrote {out}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
     return 0
 
 
