@@ -45,13 +45,13 @@ STUB = 0.23               # metal 1 stub, as the generator's stripes
 VIA1_SIZE, VIA1_PAD = 0.15, 0.32
 TRACK, TRACK_PITCH, TRACK_GAP = 0.30, 0.70, 0.80
 VIA2_SIZE, VIA3_SIZE = 0.20, 0.20
-STRAP, STRAP_PITCH, LANDING = 0.40, 1.10, 0.50
-CHANNEL_MARGIN = 0.60
+STRAP, STRAP_PITCH = 0.50, 0.80   # as wide as a via 2 landing, 0.3 apart
+CHANNEL_MARGIN = 0.40
 UNIT_GAP = 0.70           # diffusion to diffusion
 WELL_GAP = 1.40           # n-diffusion to n-well
 PAIR_GAP = 0.50           # bottom plates of a mirrored capacitor pair
 CAP_CLEAR = 1.95          # capm.11 keeps unrelated metal 3 1.34 um from a MIM,
-CAP_SIDE = 1.45           # here measured from the bottom plate's outer edges
+CAP_SIDE = 1.50           # here from the bottom plate's outer edges to a strap's centre
 RES_PITCH = 1.00
 RES_SEGMENTS = 2          # a load in two segments, A B B A
 
@@ -80,10 +80,11 @@ def via1(cell, x, y, cut=True):
         centred(cell, VIA1, x, y, VIA1_SIZE, VIA1_SIZE)
 
 
-def via2(cell, x, y):
+def via2(cell, x, y, cut=True):
     centred(cell, MET2, x, y, VIA2_SIZE + 0.17, TRACK)
-    centred(cell, VIA2, x, y, VIA2_SIZE, VIA2_SIZE)
-    centred(cell, MET3, x, y, LANDING, LANDING)
+    centred(cell, MET3, x, y, STRAP, STRAP)
+    if cut:
+        centred(cell, VIA2, x, y, VIA2_SIZE, VIA2_SIZE)
 
 
 def mirror_name(name):
@@ -259,25 +260,28 @@ class Core:
 
         pool = {number: [f"Xtail{number}_{k}" for k in range(6, 0, -1)] for number in "12"}
 
-        def tails(order):
-            row = [mos(pool[number].pop()) for number in order]
-            return [tap("ptap"), self.dummy(row[0]), *row, self.dummy(row[0]), tap("ptap")]
+        def tails(order, flipped):
+            row = [mos(pool[number].pop(), flipped=flipped) for number in order.replace("D", "")]
+            for at in (at for at, number in enumerate(order) if number == "D"):
+                row.insert(at, self.dummy(row[0]))
+            return row
 
-        # beside the strips a row is centred or packed to the strips' side,
-        # which leaves the other side free for straps past capacitors
+        # beside the strips a row is centred, or packed away from them to
+        # leave room for straps past its capacitors
         rows = [
             ("middle", [tap("ntap"), mos("Xclamp1_p"), mos("Xclamp1_n"),
                         cap("Xinput_cap_p"), cap("Xinput_cap_n", mirrored=True)]),
             ("middle", stage(1) + [mos("Xinput_switch_p", flipped=True), mos("Xinput_switch_n", flipped=True),
                                    tap("ptap")]),
         ]
-        # the tails of both stages on one centroid, three rows of 1 2 2 1, 2 1 1 2, 1 2 2 1
-        rows += [("middle", tails("1221")), ("middle", tails("2112")), ("middle", tails("1221"))]
+        # the tails of both stages on one centroid, D 1 2 1 2 1 2 over 2 1 2 1 2 1 D,
+        # their gates in the channel between the two rows
+        rows += [("middle", tails("D121212", True)), ("middle", tails("212121D", False))]
         rows += [
-            ("left", [cap("Xstore1_p", bottom_down=True), cap("Xstore1_n", mirrored=True, bottom_down=True)]),
-            ("middle", stage(2) + [mos("Xclamp2_p", flipped=True), mos("Xclamp2_n", flipped=True),
-                                   tap("ntap", True)]),
-            ("left", [cap("Xkickback_p", top_down=True, bottom_down=True),
+            ("right", [cap("Xstore1_p", bottom_down=True), cap("Xstore1_n", mirrored=True, bottom_down=True)]),
+            ("middle", [tap("ntap", True), mos("Xclamp2_p", flipped=True), mos("Xclamp2_n", flipped=True)]
+             + stage(2)),
+            ("right", [cap("Xkickback_p", top_down=True, bottom_down=True),
                       cap("Xkickback_n", mirrored=True, top_down=True, bottom_down=True)]),
         ]
         self.middle_rows = len(rows)
@@ -332,7 +336,7 @@ class Core:
         return x0, x1, min(b[0][1] for b in shapes), max(b[1][1] for b in shapes)
 
     # ------------------------------------------------------------- one row
-    def build_row(self, items, align, index):
+    def build_row(self, items, align, index, shift=0.0):
         cell = gdstk.Cell(f"{CELL}_row{index}")
         in_well = [item.kind == "ntap" or item.model.startswith("pfet") for item in items]
         extents = [self.extent(item) for item in items]
@@ -343,8 +347,8 @@ class Core:
             else:
                 gaps.append(UNIT_GAP + (WELL_GAP if in_well[k] != in_well[k + 1] else 0))
         width = sum(x1 - x0 for x0, x1, _, _ in extents) + sum(gaps)
-        x = {"centre": CENTRE - width / 2, "left": self.middle_x,
-             "middle": (self.middle_x + WIDTH - EDGE - width) / 2}[align]
+        x = {"centre": CENTRE - width / 2, "right": WIDTH - EDGE - width,
+             "middle": (self.middle_x + WIDTH - EDGE - width) / 2}[align] + shift
         start = x
         pins, blocked, wells = [], [], []
         for k, (item, (x0, x1, y0, y1)) in enumerate(zip(items, extents)):
@@ -413,7 +417,7 @@ class Core:
         landing = direction * (py1 + 1.6)
         rect(cell, MET4, top_x - 0.35, direction * (ty1 - 0.5), top_x + 0.35, landing + direction * 0.35)
         centred(cell, VIA3, top_x, landing, VIA3_SIZE, VIA3_SIZE)
-        centred(cell, MET3, top_x, landing, STRAP + 0.1, STRAP + 0.1)
+        centred(cell, MET3, top_x, landing, STRAP, STRAP)
         pins.append(Pin(top, top_x, landing, not item.flipped, True))
         pins.append(Pin(bottom, bottom_x, py0 + 0.3 if item.down else py1 - 0.3, not item.down, True))
 
@@ -446,64 +450,105 @@ class Core:
 
     # ------------------------------------------------------------- straps and tracks
     def place_straps(self, rows):
-        """One metal 3 strap for each net in more than one channel, where it
-        adds the least track length, clear of capacitors and other straps."""
-        channels = {}
+        """Metal 3 straps join each net's channels, one stretch between two of
+        its channels at a time, where the stretch adds the least track length
+        and clears capacitors and other straps."""
+        channels, spans = {}, {}
         for pin in self.pins:
             channels.setdefault(pin.net, set()).add(pin.channel)
+            spans.setdefault((pin.net, pin.channel), []).append(pin.x)
         taken = [(pin.x, pin.channel, pin.channel, pin.net) for pin in self.pins if pin.metal3]
-        self.straps = {}
+        self.straps = []
 
         def free(net, x, low, high):
-            # beside the strips only the bottom channel and the one over
-            # the kickback row may reach over them
-            beside = any(0 < number < self.middle_rows for number in channels[net])
+            # tracks reach over the strips only in the bottom channel and the
+            # one over the kickback row
+            beside = 0 < low < self.middle_rows or 0 < high < self.middle_rows
             if not (self.middle_x if beside else EDGE) + STRAP / 2 <= x <= WIDTH - EDGE - STRAP / 2:
                 return False
             if any(a <= x <= b for row in rows[low:high] for a, b in row.blocked):
                 return False
-            return all(other == net or abs(x - at) >= STRAP_PITCH or high < lo or hi < low
+            return all(other == net or abs(x - at) > STRAP_PITCH - 1e-6 or high < lo or hi < low
                        for at, lo, hi, other in taken)
 
-        def cost(net, x):
-            total = 0.0
-            for number in channels[net]:
-                xs = [pin.x for pin in self.pins if pin.net == net and pin.channel == number] + [x]
-                total += max(xs) - min(xs)
-            return total
+        def cost(net, x, ends):
+            return sum(max(spans.get((net, end), []) + [x]) - min(spans.get((net, end), []) + [x]) for end in ends)
 
-        nets = sorted((net for net in channels if len(channels[net]) > 1),
-                      key=lambda net: -(max(channels[net]) - min(channels[net])))
-        for net in nets:
-            if net in self.straps:
-                continue
-            partner = mirror_name(net)
-            pair = partner != net and partner in nets and self.symmetric(net, partner)
-            low, high = min(channels[net]), max(channels[net])
-            best = None
+        def best(net, pair, ends):
+            found = None
             for step in range(int((WIDTH - 2 * EDGE) / 0.05) + 1):
                 x = snap(EDGE + step * 0.05)
-                if not free(net, x, low, high):
+                twin = snap(2 * CENTRE - x)
+                if not free(net, x, *ends) or pair and (abs(twin - x) < STRAP_PITCH - 1e-6
+                                                          or not free(mirror_name(net), twin, *ends)):
                     continue
-                score = cost(net, x)
-                if pair:
-                    twin = snap(2 * CENTRE - x)
-                    if abs(twin - x) < STRAP_PITCH or not free(partner, twin, low, high):
-                        continue
-                    score += cost(partner, twin)
-                if best is None or score < best[0] - 1e-6:
-                    best = (score, x)
-            if best is None:
-                raise SystemExit(f"no room for a strap of {net}")
-            placed = [(net, best[1])] + ([(partner, snap(2 * CENTRE - best[1]))] if pair else [])
-            for name, x in placed:
-                self.straps[name] = (x, low, high)
-                taken.append((x, low, high, name))
+                score = cost(net, x, ends) + (cost(mirror_name(net), twin, ends) if pair else 0) \
+                    + 0.01 * min((abs(x - at) for name, at, *_ in self.straps if name == net), default=0)
+                if found is None or score < found[0] - 1e-6:
+                    found = (score, x)
+            return found and found[1]
+
+        def place(net, pair, low, high):
+            # where no strap fits, the stretch jogs along a track of a channel between
+            x = best(net, pair, (low, high))
+            if x is None:
+                middle = next((m for m in range(low + 1, high) if best(net, pair, (low, m)) is not None
+                               and best(net, pair, (m, high)) is not None), None)
+                if middle is None:
+                    raise SystemExit(f"no room for a strap of {net} from channel {low} to {high}")
+                place(net, pair, low, middle)
+                place(net, pair, middle, high)
+                return
+            for name, at in [(net, x)] + ([(mirror_name(net), snap(2 * CENTRE - x))] if pair else []):
+                self.straps.append((name, at, low, high))
+                taken.append((at, low, high, name))
+                for end in (low, high):
+                    spans.setdefault((name, end), []).append(at)
+
+        # the ground, which has pins nearly everywhere, goes last
+        nets = sorted((net for net in channels if len(channels[net]) > 1),
+                      key=lambda net: (net == "VSS", -(max(channels[net]) - min(channels[net])), net))
+        for net in nets:
+            partner = mirror_name(net)
+            if any(strap[0] == net for strap in self.straps):
+                continue
+            pair = partner != net and partner in nets and self.symmetric(net, partner)
+            chain = sorted(channels[net])
+            for low, high in zip(chain, chain[1:]):
+                place(net, pair, low, high)
 
     def symmetric(self, net, partner):
-        mine = sorted((round(2 * CENTRE - pin.x, 2), pin.channel) for pin in self.pins if pin.net == net)
-        theirs = sorted((round(pin.x, 2), pin.channel) for pin in self.pins if pin.net == partner)
-        return mine == theirs
+        mine = sorted((pin.channel, 2 * CENTRE - pin.x) for pin in self.pins if pin.net == net)
+        theirs = sorted((pin.channel, pin.x) for pin in self.pins if pin.net == partner)
+        return len(mine) == len(theirs) and all(a[0] == b[0] and abs(a[1] - b[1]) < 0.01
+                                                for a, b in zip(mine, theirs))
+
+    @staticmethod
+    def lower_nets(pins, number):
+        """For each net in a channel, the nets whose rising stubs meet its own
+        falling stubs, and so must take lower tracks."""
+        stubs = [pin for pin in pins if pin.channel == number and not pin.metal3]
+        lower = {pin.net: set() for pin in pins if pin.channel == number}
+        for rising in (pin for pin in stubs if pin.up):
+            for falling in (pin for pin in stubs if not pin.up and pin.net != rising.net):
+                if abs(rising.x - falling.x) < VIA1_PAD + 0.14:
+                    lower[falling.net].add(rising.net)
+        return lower
+
+    def crossing(self, pins, number):
+        lower, done, active = self.lower_nets(pins, number), set(), set()
+
+        def cyclic(net):
+            if net in active:
+                return True
+            if net in done:
+                return False
+            active.add(net)
+            found = any(cyclic(other) for other in lower[net])
+            active.discard(net)
+            done.add(net)
+            return found
+        return any(cyclic(net) for net in lower)
 
     def assign_tracks(self, count):
         """Left-edge packing in each channel, track by track from the bottom.
@@ -515,18 +560,17 @@ class Core:
         for pin in self.pins:
             low, high = self.spans[pin.channel].get(pin.net, (pin.x, pin.x))
             self.spans[pin.channel][pin.net] = (min(low, pin.x), max(high, pin.x))
-        for net, (x, low, high) in self.straps.items():
-            for number in range(low, high + 1):
-                if net in self.spans[number]:
-                    a, b = self.spans[number][net]
-                    self.spans[number][net] = (min(a, x), max(b, x))
+        for net, x, *ends in self.straps:
+            for number in ends:
+                a, b = self.spans[number].get(net, (x, x))
+                self.spans[number][net] = (min(a, x), max(b, x))
         for number, spans in enumerate(self.spans):
-            stubs = [pin for pin in self.pins if pin.channel == number and not pin.metal3]
-            lower = {net: set() for net in spans}
-            for rising in (pin for pin in stubs if pin.up):
-                for falling in (pin for pin in stubs if not pin.up and pin.net != rising.net):
-                    if abs(rising.x - falling.x) < VIA1_PAD + 0.14:
-                        lower[falling.net].add(rising.net)
+            lower = self.lower_nets(self.pins, number)
+            # nets with more stubs from above than from below go high
+            balance = {net: 0 for net in spans}
+            for pin in self.pins:
+                if pin.channel == number:
+                    balance[pin.net] += -1 if pin.up else 1
             placed, track, reserved = self.tracks[number], 0, []
             while len(placed) < len(spans):
                 used = []
@@ -542,8 +586,8 @@ class Core:
                     put(net)
                 reserved = []
                 ready = sorted((net for net in spans if net not in placed
-                                and all(placed.get(other, track) < track for other in lower[net])),
-                               key=lambda net: (spans[net][0], net))
+                                and all(placed.get(other, track) < track for other in lower.get(net, ()))),
+                               key=lambda net: (balance[net] > 0, balance[net] >= 0, spans[net][0], net))
                 for net in ready:
                     if net in placed or net in reserved or not fits(net):
                         continue
@@ -571,12 +615,12 @@ class Core:
             for net, (low, high) in spans.items():
                 y = self.track_y(number, net)
                 rect(self.top, MET2, low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2)
-        pads = {}
+        pads, landings = {}, {}
         for pin in self.pins:
             y = self.track_y(pin.channel, pin.net)
             if pin.metal3:
                 rect(self.top, MET3, pin.x - STRAP / 2, min(pin.y, y), pin.x + STRAP / 2, max(pin.y, y))
-                via2(self.top, pin.x, y)
+                landings.setdefault((pin.net, snap(y)), []).append(pin.x)
             else:
                 rect(self.top, MET1, pin.x - STUB / 2, min(pin.y, y), pin.x + STUB / 2, max(pin.y, y))
                 pads.setdefault((pin.net, snap(y)), []).append(pin.x)
@@ -591,11 +635,19 @@ class Core:
                 if last is not None and x - last < VIA1_PAD + 0.14:
                     rect(self.top, MET1, last, y - VIA1_PAD / 2, x, y + VIA1_PAD / 2)
                 last = last if crowded else x
-        for net, (x, low, high) in self.straps.items():
-            ys = [self.track_y(number, net) for number in range(low, high + 1) if net in self.tracks[number]]
-            rect(self.top, MET3, x - STRAP / 2, min(ys) - STRAP / 2, x + STRAP / 2, max(ys) + STRAP / 2)
+        for net, x, low, high in self.straps:
+            ys = [self.track_y(low, net), self.track_y(high, net)]
+            rect(self.top, MET3, x - STRAP / 2, ys[0] - STRAP / 2, x + STRAP / 2, ys[1] + STRAP / 2)
             for y in ys:
-                via2(self.top, x, y)
+                landings.setdefault((net, snap(y)), []).append(x)
+        for (net, y), xs in landings.items():
+            last = None
+            for x in sorted(set(snap(x) for x in xs)):
+                crowded = last is not None and x - last < 2 * VIA2_SIZE
+                via2(self.top, x, y, not crowded)
+                if last is not None and x - last < STRAP + 0.3:
+                    rect(self.top, MET3, last, y - STRAP / 2, x, y + STRAP / 2)
+                last = last if crowded else x
 
     def label_ports(self):
         for port in self.ports:
@@ -613,13 +665,21 @@ class Core:
         self.build_cells(plan, resistors)
         strip_x = EDGE + 0.64
         self.middle_x = strip_x + 7 * RES_PITCH + 0.64 + 0.7
+        # a row whose stubs would cross those of the row below in their shared
+        # channel is moved sideways within its room
         rows = []
         for index, (align, items) in enumerate(plan):
-            row, (x0, x1) = self.build_row(items, align, index)
-            if x0 < (self.middle_x if index < self.middle_rows else EDGE) - 1e-6 or x1 > WIDTH - EDGE:
-                raise SystemExit(f"row {index} is {x1 - x0:.2f} um wide, more than its room")
-            for pin in row.pins:
-                pin.channel = index + 1 if pin.up else index
+            shifts = [0.0] if align == "centre" else [step * 0.1 * sign for step in range(15) for sign in (1, -1)]
+            for shift in shifts:
+                row, (x0, x1) = self.build_row(items, align, index, shift)
+                if x0 < (self.middle_x if index < self.middle_rows else EDGE) - 1e-6 or x1 > WIDTH - EDGE + 1e-6:
+                    continue
+                for pin in row.pins:
+                    pin.channel = index + 1 if pin.up else index
+                if not rows or not self.crossing(rows[-1].pins + row.pins, index):
+                    break
+            else:
+                raise SystemExit(f"row {index} has no place clear of its room's edges and the row below")
             rows.append(row)
         self.pins = [pin for row in rows for pin in row.pins]
 
