@@ -36,6 +36,8 @@ $(COSIM): $(RTL) rtl/row_timing.svh
 
 # ----------------------------------------------------------------- drawn comparator core
 layout: $(LAYOUT)
+	@$(PYTHON) -c 'import gdstk; (x0, y0), (x1, y1) = gdstk.read_gds("$(LAYOUT)").top_level()[0].bounding_box(); \
+	  print(f"comparator core {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")'
 
 $(LAYOUT): layout/comparator_core.py blocks/comparator_core.sp
 	$(PYTHON) layout/comparator_core.py

@@ -868,7 +868,109 @@ Cause: the wiring channels give the latch's decision and drain nodes tracks
 of different lengths and neighbours, so their capacitances differ, and the
 StrongARM's regeneration weighs that difference like an offset.
 
-Fix: none yet. A mirrored wiring of the latch is the remedy.
+Fix: the column layout (datasheet section 4.6) draws the latch rows as
+mirror images about the column's centre line. Its extraction gives the
+drain nodes 2.53 and 2.49 fF of wiring and the decision nodes 7.63 and
+7.25 fF, where only the crossing of the decision nets differs from side to
+side (run of ``signoff run signoff/comparator.toml``). The residual bench
+has not yet been run on the column layout, so its latch offset is not yet
+measured.
+
+6.8 Step capacitors in the one-row drawing
+------------------------------------------
+
+When the netlist gained the ten step capacitors, the one-row script placed
+them at the end of its row, and DRC failed there with 10 m1.2 and 20 m2.2
+errors in KLayout and 60 met1.2 and 40 met2.2 errors in Magic.
+
+Cause: the source and drain of a step capacitor are one net, so both stubs
+of a 0.42 um unit met one track, with their via pads 0.12 um apart.
+
+Fix: the column layout joins the pads of one net that lie closer than the
+metal spacing, and cuts one via where two would crowd.
+
+6.9 Stubs crossing in a shared channel
+--------------------------------------
+
+The first extraction of the column layout shorted VSS to AZ and DECISION_P
+to DECISION_N, and LVS failed.
+
+Cause: in the column two rows share each channel. A stub rising from the row
+below to a high track met a stub of another net coming down from the row
+above to a lower track at the same place.
+
+Fix: where two such stubs meet, the rising net takes the lower track. Where
+that asks for a cycle (tail1 below VSS at one place and VSS below tail1 at
+another, when the tails turned their drains towards stage 1), the row above
+is moved sideways in 0.1 um steps until none is left, and the tail rows face
+each other with their gates, which are one net.
+
+6.10 No room for straps past the capacitors
+-------------------------------------------
+
+The column layout first stopped with no room for the straps of tail2, VCMP
+and VSS past the stage-1 storage capacitors.
+
+Cause: each net had one straight strap from its lowest to its highest
+channel, at 1.1 um pitch, and every strap that passed a capacitor row had to
+keep 1.34 um from its MIMs (capm.11) in the 6 um left beside the pair.
+
+Fix: the capacitor rows beside the strips are packed to the right, straps are
+placed one stretch between two channels at a time and may jog along a track
+of a channel between, and their pitch is 0.8 um, a 0.5 um via 2 landing with
+0.3 um of space.
+
+6.11 Metal 2 and metal 3 notches
+--------------------------------
+
+After the stretched straps, DRC failed with m3.2 errors beside the
+capacitors' via 3 landings, via2.2 and via2.1a_b where two via 2 of one net
+fell 0.2 um apart, and earlier m2.2 where via 1 pads of one net stood side by
+side on a track.
+
+Cause: the 0.32 um pads and 0.5 um landings stood out of the 0.3 um tracks
+and 0.4 um straps, and left notches narrower than the spacing between them.
+
+Fix: metal 2 pads are as high as a track, straps are as wide as a landing,
+and the via 2 of one net on one track closer than 0.4 um are drawn as one.
+
+6.12 Wiring capacitance of the column
+-------------------------------------
+
+The column layout gives 221.8 fF of wiring capacitance, against an aim of
+167 fF, half the one-row drawing's 335 fF (run of
+``signoff run signoff/comparator.toml``). The resolve time at slow_cold on
+the extracted core is 29.7 ns against 18.6 ns on the schematic, in a run
+made while designing on a copy of the resolve bench with the step lines tied
+to VSS.
+
+Cause: about 107 fF of it lies in the drawn devices before any wire: the
+MIMs' fringe and plates about 51 fF, the 60 MOS units about 46 fF (extracted
+one by one with their nets), and the resistor heads about 10 fF. The rest is
+about 1100 um of wire outside VSS, of which the supply takes 90 um of strap
+from the bottom channel to the latch rows, the stage-1 outputs each about
+30 um of strap from the foot of their strip, and the stubs of tall channels
+about 400 um. The stage-1 outputs carry 22 and 26 fF, which sets the resolve
+time.
+
+Fix: none yet. Fewer MOS units with shared diffusion, stage-1 loads whose
+ends reach the stage's own channel, and channels ordered to shorten stubs
+are the remedies.
+
+6.13 Gain lost to the limiting diodes' gates
+--------------------------------------------
+
+With both limiting diodes of each stage drawn side by side at one end of the
+stage, the wiring fell by 3.5 fF, but the gain fell from 61.3, 86.8 and
+42.1 to 58.3, 82.5 and 40.2 at typical, slow_cold and fast_hot (core_gain,
+extracted layout).
+
+Cause: a diode's gate is a stage output and lands in the gate channel
+beside the floating gates of the same stage. There the stage's gain
+multiplies its coupling to the opposite input.
+
+Fix: the diodes stand at both ends of their stage again, away from the
+input pair's gates.
 
 7 Benches
 =========

@@ -4,21 +4,20 @@
 # ============================================================================
 """Draws blocks/comparator_core.sp into build/layout/comparator_core.gds.
 
-Devices come from the kit's generators in Magic, placement and wiring are
-this script's. Rows of devices are stacked up the column from the input to
-the latch, with a channel of metal 2 tracks between each two rows and metal 3
-straps between channels. The load resistors stand as two strips along the
-left edge, and the latch rows span the full width, mirrored about the
-column's centre line.
+Devices come from the kit's generators in Magic; rows of them stand up the
+column from the input to the latch, with metal 2 channels between rows and
+metal 3 straps between channels, the loads as two strips along the left edge.
 
     python3 layout/comparator_core.py [--out build/layout]
 """
 import argparse
 import os
+from collections import namedtuple
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
+from graphlib import CycleError, TopologicalSorter
 from math import pi
 from pathlib import Path
 
@@ -93,12 +92,7 @@ def mirror_name(name):
 
 
 # ----------------------------------------------------------------- netlist
-@dataclass
-class Device:
-    name: str
-    model: str
-    nodes: list
-    params: dict
+Device = namedtuple("Device", "name model nodes params")
 
 
 def read_netlist(path):
@@ -135,13 +129,9 @@ def cell_name(model, w, l, flipped=False):
 
 def generate(requests, folder):
     """Writes one GDS of every generated device cell, named by its sizes."""
-    script = ["proc make {name args} {",
-              "  set before [cellname list allcells]",
-              "  eval magic::gencell $args",
+    script = ["proc make {name args} {\n  set before [cellname list allcells]\n  eval magic::gencell $args",
               "  foreach c [cellname list allcells] { if {[lsearch $before $c] < 0} { set new $c } }",
-              "  cellname rename $new $name",
-              "}",
-              "cellname rename (UNNAMED) devices"]
+              "  cellname rename $new $name\n}", "cellname rename (UNNAMED) devices"]
     # gencell edits an existing instance of the same name, so every call
     # gets its own
     for number, (name, (model, options)) in enumerate(sorted(requests.items())):
@@ -158,9 +148,8 @@ def generate(requests, folder):
     if result.returncode != 0 or not library.exists():
         raise SystemExit(f"Magic failed to generate the devices, see {folder / 'devices.log'}")
     cells = {cell.name: cell for cell in gdstk.read_gds(str(library)).cells}
-    missing = sorted(set(requests) - set(cells))
-    if missing:
-        raise SystemExit("Magic did not write " + ", ".join(missing))
+    if set(requests) - set(cells):
+        raise SystemExit("Magic did not write " + ", ".join(sorted(set(requests) - set(cells))))
     return cells
 
 
@@ -222,11 +211,10 @@ class Core:
         ground = "VDD" if "pfet" in like.model else "VSS"
         return Item("mos", "", like.model, like.w, like.l, (ground,) * 3, like.flipped)
 
-    def cap(self, name, mirrored=False, top_down=False, bottom_down=False):
-        self.drawn.add(name)
-        device = self.devices[name]
-        return Item("cap", name, device.model, device.params["w"], device.params["l"],
-                    tuple(device.nodes[:2]), top_down, mirrored, bottom_down)
+    def cap(self, name, mirrored=False, top_down=False, bottom_down=True):
+        item = self.mos(name, mirrored, top_down)
+        item.kind, item.nets, item.down = "cap", item.nets[:2], bottom_down
+        return item
 
     @staticmethod
     def tap(kind, flipped=False):
@@ -270,7 +258,7 @@ class Core:
         # leave room for straps past its capacitors
         rows = [
             ("middle", [tap("ntap"), mos("Xclamp1_p"), mos("Xclamp1_n"),
-                        cap("Xinput_cap_p"), cap("Xinput_cap_n", mirrored=True)]),
+                        cap("Xinput_cap_p", bottom_down=False), cap("Xinput_cap_n", True, bottom_down=False)]),
             ("middle", stage(1) + [mos("Xinput_switch_p", flipped=True), mos("Xinput_switch_n", flipped=True),
                                    tap("ptap")]),
         ]
@@ -278,15 +266,13 @@ class Core:
         # their gates in the channel between the two rows
         rows += [("middle", tails("D121212", True)), ("middle", tails("212121D", False))]
         rows += [
-            ("right", [cap("Xstore1_p", bottom_down=True), cap("Xstore1_n", mirrored=True, bottom_down=True)]),
+            ("right", [cap("Xstore1_p"), cap("Xstore1_n", True)]),
             ("middle", [tap("ntap", True), mos("Xclamp2_p", flipped=True), mos("Xclamp2_n", flipped=True)]
              + stage(2)),
-            ("right", [cap("Xkickback_p", top_down=True, bottom_down=True),
-                      cap("Xkickback_n", mirrored=True, top_down=True, bottom_down=True)]),
+            ("right", [cap("Xkickback_p", top_down=True), cap("Xkickback_n", True, top_down=True)]),
         ]
         self.middle_rows = len(rows)
-        rows.append(("centre", [cap("Xstore2_p", bottom_down=True),
-                                cap("Xstore2_n", mirrored=True, bottom_down=True)]))
+        rows.append(("centre", [cap("Xstore2_p"), cap("Xstore2_n", True)]))
 
         # latch, mirrored about the centre line; the tail is split in two halves
         steps = [mos(f"Xstep_p{k}") for k in range(5)]
@@ -307,12 +293,12 @@ class Core:
     def build_cells(self, rows, resistors):
         requests = {}
         for item in (item for _, row in rows for item in row):
+            sizes = f"w {item.w:.3f} l {item.l:.3f}"
             if item.kind == "mos":
-                contacts = "topc 1 botc 0" if item.flipped else "topc 0 botc 1"
                 requests[cell_name(item.model, item.w, item.l, item.flipped)] = \
-                    (item.model, f"w {item.w:.3f} l {item.l:.3f} nf 1 guard 0 {contacts}")
+                    (item.model, sizes + " nf 1 guard 0 " + ("topc 1 botc 0" if item.flipped else "topc 0 botc 1"))
             elif item.kind == "cap":
-                requests[cell_name(item.model, item.w, item.l)] = (item.model, f"w {item.w:.3f} l {item.l:.3f}")
+                requests[cell_name(item.model, item.w, item.l)] = (item.model, sizes)
         for name in resistors:
             device = self.devices[name]
             if abs(device.params["w"] - 0.35) > 1e-6:
@@ -368,9 +354,7 @@ class Core:
             x += x1 - x0 + (gaps[k] if k < len(gaps) else 0)
         for left, right, _, y0, y1 in wells:
             rect(cell, NWELL, left, y0 - 0.35, right, y1 + 0.35)
-        bottom = min(y0 for _, _, y0, _ in extents)
-        top = max(y1 for _, _, _, y1 in extents)
-        return Row(cell, pins, bottom, top, blocked), (start, start + width)
+        return Row(cell, pins, min(e[2] for e in extents), max(e[3] for e in extents), blocked), (start, start + width)
 
     def draw_tap(self, cell, item, x, pins):
         """A column of substrate or well contacts, its metal 1 towards a channel."""
@@ -508,11 +492,8 @@ class Core:
         # the ground, which has pins nearly everywhere, goes last
         nets = sorted((net for net in channels if len(channels[net]) > 1),
                       key=lambda net: (net == "VSS", -(max(channels[net]) - min(channels[net])), net))
-        for net in nets:
-            partner = mirror_name(net)
-            if any(strap[0] == net for strap in self.straps):
-                continue
-            pair = partner != net and partner in nets and self.symmetric(net, partner)
+        for net in (net for net in nets if all(strap[0] != net for strap in self.straps)):
+            pair = mirror_name(net) != net and mirror_name(net) in nets and self.symmetric(net, mirror_name(net))
             chain = sorted(channels[net])
             for low, high in zip(chain, chain[1:]):
                 place(net, pair, low, high)
@@ -536,71 +517,52 @@ class Core:
         return lower
 
     def crossing(self, pins, number):
-        lower, done, active = self.lower_nets(pins, number), set(), set()
-
-        def cyclic(net):
-            if net in active:
-                return True
-            if net in done:
-                return False
-            active.add(net)
-            found = any(cyclic(other) for other in lower[net])
-            active.discard(net)
-            done.add(net)
-            return found
-        return any(cyclic(net) for net in lower)
+        try:
+            tuple(TopologicalSorter(self.lower_nets(pins, number)).static_order())
+            return False
+        except CycleError:
+            return True
 
     def assign_tracks(self, count):
         """Left-edge packing in each channel, track by track from the bottom.
         Where a stub rising from the row below meets one coming down from the
-        row above, the rising net takes the lower track. A net and its mirror
-        image go on one track, or on two neighbouring ones where they overlap."""
-        self.tracks = [{} for _ in range(count)]
+        row above, the rising net takes the lower track, and nets with more
+        stubs from above go high. A net and its mirror image share a track, or
+        take two neighbouring ones where they overlap."""
         self.spans = [{} for _ in range(count)]
-        for pin in self.pins:
-            low, high = self.spans[pin.channel].get(pin.net, (pin.x, pin.x))
-            self.spans[pin.channel][pin.net] = (min(low, pin.x), max(high, pin.x))
-        for net, x, *ends in self.straps:
-            for number in ends:
-                a, b = self.spans[number].get(net, (x, x))
-                self.spans[number][net] = (min(a, x), max(b, x))
+        ends = [(pin.net, pin.x, pin.channel) for pin in self.pins]
+        for net, x, channel in ends + [(net, x, end) for net, x, *pair in self.straps for end in pair]:
+            low, high = self.spans[channel].get(net, (x, x))
+            self.spans[channel][net] = (min(low, x), max(high, x))
+        self.tracks = [{} for _ in range(count)]
         for number, spans in enumerate(self.spans):
             lower = self.lower_nets(self.pins, number)
-            # nets with more stubs from above than from below go high
-            balance = {net: 0 for net in spans}
-            for pin in self.pins:
-                if pin.channel == number:
-                    balance[pin.net] += -1 if pin.up else 1
+            balance = {net: sum(-1 if pin.up else 1 for pin in self.pins if pin.channel == number and pin.net == net)
+                       for net in spans}
             placed, track, reserved = self.tracks[number], 0, []
+
+            def clear(net, used):
+                return all(spans[net][1] + TRACK_GAP <= a or b + TRACK_GAP <= spans[net][0] for a, b in used)
+
             while len(placed) < len(spans):
-                used = []
-
-                def fits(net):
-                    return all(spans[net][1] + TRACK_GAP <= a or b + TRACK_GAP <= spans[net][0] for a, b in used)
-
-                def put(net):
-                    placed[net] = track
-                    used.append(spans[net])
-
-                for net in reserved:
-                    put(net)
+                used = [spans[net] for net in reserved]
+                placed.update((net, track) for net in reserved)
                 reserved = []
                 ready = sorted((net for net in spans if net not in placed
                                 and all(placed.get(other, track) < track for other in lower.get(net, ()))),
                                key=lambda net: (balance[net] > 0, balance[net] >= 0, spans[net][0], net))
                 for net in ready:
-                    if net in placed or net in reserved or not fits(net):
+                    if net in placed or net in reserved or not clear(net, used):
                         continue
-                    partner = mirror_name(net)
-                    twin = spans.get(partner)
-                    if partner == net or not twin or abs(twin[0] + spans[net][1] - 2 * CENTRE) > 0.01:
-                        put(net)
-                    elif partner in ready and partner not in placed:
-                        put(net)
-                        if fits(partner):
-                            put(partner)
+                    placed[net] = track
+                    used.append(spans[net])
+                    twin = mirror_name(net)
+                    if twin in ready and twin not in placed and abs(spans[twin][0] + spans[net][1] - 2 * CENTRE) < 0.01:
+                        if clear(twin, used):
+                            placed[twin] = track
+                            used.append(spans[twin])
                         else:
-                            reserved.append(partner)
+                            reserved.append(twin)
                 track += 1
                 if track > 4 * len(spans) + 4:
                     raise SystemExit(f"channel {number}: stubs from both sides cross")
@@ -624,29 +586,24 @@ class Core:
             else:
                 rect(self.top, MET1, pin.x - STUB / 2, min(pin.y, y), pin.x + STUB / 2, max(pin.y, y))
                 pads.setdefault((pin.net, snap(y)), []).append(pin.x)
-        # stubs of one net closer than the metal 1 spacing share a joined pad
-        # and, where the cuts would crowd, one via
-        for (net, y), xs in pads.items():
-            xs.sort()
-            last = None
-            for x in xs:
-                crowded = last is not None and x - last < VIA1_SIZE + 0.17
-                via1(self.top, x, y, not crowded)
-                if last is not None and x - last < VIA1_PAD + 0.14:
-                    rect(self.top, MET1, last, y - VIA1_PAD / 2, x, y + VIA1_PAD / 2)
-                last = last if crowded else x
         for net, x, low, high in self.straps:
             ys = [self.track_y(low, net), self.track_y(high, net)]
             rect(self.top, MET3, x - STRAP / 2, ys[0] - STRAP / 2, x + STRAP / 2, ys[1] + STRAP / 2)
             for y in ys:
                 landings.setdefault((net, snap(y)), []).append(x)
-        for (net, y), xs in landings.items():
+        self.join(pads, via1, VIA1_SIZE + 0.17, VIA1_PAD + 0.14, MET1, VIA1_PAD)
+        self.join(landings, via2, 2 * VIA2_SIZE, STRAP + 0.3, MET3, STRAP)
+
+    def join(self, groups, via, pitch, spacing, layer, size):
+        """Vias of one net on one track: pads closer than the metal spacing
+        are joined, and where the cuts would crowd only one is cut."""
+        for (net, y), xs in groups.items():
             last = None
             for x in sorted(set(snap(x) for x in xs)):
-                crowded = last is not None and x - last < 2 * VIA2_SIZE
-                via2(self.top, x, y, not crowded)
-                if last is not None and x - last < STRAP + 0.3:
-                    rect(self.top, MET3, last, y - STRAP / 2, x, y + STRAP / 2)
+                crowded = last is not None and x - last < pitch
+                via(self.top, x, y, not crowded)
+                if last is not None and x - last < spacing:
+                    rect(self.top, layer, last, y - size / 2, x, y + size / 2)
                 last = last if crowded else x
 
     def label_ports(self):
@@ -717,6 +674,7 @@ class Core:
         self.draw_wiring()
         self.label_ports()
         return self.top
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
