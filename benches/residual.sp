@@ -1,6 +1,6 @@
 dulsar residual: comparator offset split into its sources
 * ============================================================================
-* residual.sp    residual offset split into injection, storage, latch
+* residual.sp    residual offset split into injection and rest
 * ============================================================================
 .include "$ROOT/blocks/comparator.sp"
 .option num_threads=1
@@ -64,11 +64,14 @@ let total = trip - signal
 * strobe of the trip search rises at 1150 ns. The search stores the latch's
 * offset and the REL2 step. No later storage takes the last offset strobe
 * with its step, nor the AZ edge: that is the injection, measured from just
-* before the last strobe to just before the first search strobe.
+* before the last strobe to just before the first search strobe, and printed
+* in its two parts as well. The rest is what the search had left before its
+* last step.
 let difference = v(xdut.xcore.latch_p) - v(xdut.xcore.latch_n)
 meas tran clamped  find difference at=498n
 meas tran released find difference at=548n
 meas tran before   find difference at=948n
+meas tran stepped  find difference at=1045n
 meas tran zero     find difference at=1145n
 
 * ---------------------------------------------------------------- gain and latch offset
@@ -98,6 +101,8 @@ let at_trip = y_mean - gain * (total + x_mean)
 let residual_mv     = total * 1e3
 let injection_mv    = (zero - before) / gain * 1e3
 let rest_mv         = residual_mv - injection_mv
+let last_step_mv    = (stepped - before) / gain * 1e3
+let az_edge_mv      = (zero - stepped) / gain * 1e3
 let clamp_mv        = (released - clamped) / gain * 1e3
 let latch_offset_mv = -at_trip * 1e3
 let searched_mv     = (before - released) * 1e3
@@ -105,6 +110,8 @@ echo "gain = $&gain"
 echo "residual_mv = $&residual_mv"
 echo "injection_mv = $&injection_mv"
 echo "rest_mv = $&rest_mv"
+echo "last_step_mv = $&last_step_mv"
+echo "az_edge_mv = $&az_edge_mv"
 echo "clamp_mv = $&clamp_mv"
 echo "latch_offset_mv = $&latch_offset_mv"
 echo "searched_mv = $&searched_mv"
