@@ -13,7 +13,11 @@ four cases (11 to 14). A review of the first whole column on transistors,
 run away from the code centres and over a whole integration time, added
 cases 15 to 21. The yield model's mismatch samples and a run of the front
 end's benches beyond the corners that their rows named added cases 22 to
-24. The plan was changed as listed below, and no limit of the
+24. Cases 25 to 34 come from the revision that searches the latch's offset
+in every row and redraws the core to the 35 um column pitch. The proposed
+offset search was read before it was built by a reviewer who had no part in
+it and was given only the specification, the plan and the proposal (cases 26
+to 28). The plan was changed as listed below, and no limit of the
 specification was changed.
 
 2 Findings
@@ -232,3 +236,92 @@ run that covers it.
      - A falling pair is read again, and a pair within one code of the
        threshold is read three times and takes the majority's verdict.
      - tester tests (reading noise), model bench (gain_spread_model)
+   * - 25
+     - The residual offset is 0.354 mV sigma at fast_hot (40 samples,
+       extracted core), 130 times the injection of the latch-input clamps
+       (0.0027 mV), because the latch's own offset (18.6 mV sigma at its
+       inputs) and that injection sit at one node behind the whole gain.
+       Loads of 150 kOhm and input pairs of W 16 um left the ratio near 85.
+     - misses the specification's requirement that the residual come from
+       switch injection alone
+     - The latch's offset, with the latch-input clamps' injection, is
+       searched in every row after REL2 with the input at zero: five
+       strobes, each lifting the latch input that lost through an nfet MOS
+       capacitor in steps of 8, 4, 2, 1 and 1 units. The conversion moves
+       to cycles 11 to 14.
+     - residual bench (residual_injection, residual_rest), offset row,
+       SAR testbench
+   * - 26
+     - The residual bench books the search's last step as injection, but
+       that step is the search's resolution, not the parasitic charge of a
+       switch. At typical a -38 mV latch offset is stepped to +2.2 mV at the
+       latch inputs, 0.037 mV at the input, while the last step of 4.85 mV
+       (0.081 mV) is counted as injection.
+     - row not really measured
+     - The split is kept as the bench defines it, every switch step that no
+       later storage takes counting as injection, the search's last step
+       included. The bench also prints the last step and the AZ edge apart,
+       and the datasheet states that the residual is set by the search's
+       resolution and that the clamps' own injection is now stored.
+     - residual bench (last_step_mv, az_edge_mv)
+   * - 27
+     - With the one-row core's latch offset (-40 mV mean, 18.6 mV sigma) a
+       4.5-sigma column needs 124 mV, and 2.9 % of columns fall outside the
+       search's range at slow_cold (4.1 mV a unit, 16 units).
+     - degrades margin
+     - The unit is W 0.5 um (about 5 mV at slow_cold), and the redrawn
+       latch is a mirror image about the column's centre line, so its
+       offset has no systematic part. The stored bench adds 4.5 sigma of
+       the latch's offset and must still decide right.
+     - stored bench (stored_offset_decisions), residual bench
+   * - 28
+     - A trip-point search of 15 decisions made four a row would take four
+       rows a sample, 1.7 h of CPU for the offset row's 120 samples.
+     - degrades margin (CI time)
+     - The block benches run one row and strobe every cycle after AZ falls,
+       as a stated exception to the logic's four conversion strobes.
+     - offset and residual benches
+   * - 29
+     - At ss, -40 C and 1.98 V the pixel's reset switch has a source-to-well
+       voltage of 1.24 V, its threshold rises above its gate drive, and its
+       438 kOhm puts a pole at 21 MHz, under the 26 MHz crossover: 48.2
+       degrees of phase margin.
+     - misses the stability row beyond the three corners
+     - A res_high_po of about 11 kOhm between OUT and Cclamp's bottom plate
+       gives the loop a zero near 70 MHz.
+     - pixel_loop at every corner and crossing (make crossings)
+   * - 30
+     - The drawn core is one row 191.7 um wide, which no 35 um column can
+       hold, and its 335 fF of wiring makes the extracted resolve time 2.3
+       times the schematic's.
+     - the macro does not tile, weakens a figure
+     - The core is redrawn as one column at most 35 um wide, with the
+       latch mirrored about the centre line.
+     - comparator.toml (DRC, LVS, wiring, core_gain), resolve row
+   * - 31
+     - CI took 30.4 min on 8 cores, at its aim, before three more blocks
+       are drawn.
+     - degrades margin
+     - The long command benches run their independent decks side by side.
+     - .ci/run time (datasheet section 5.7)
+   * - 32
+     - The gain spread of 1.71 % against the 2 % stretch row rests on
+       sigmas from six samples, each known to about 30 %.
+     - row read without its uncertainty
+     - The model bench prints each sigma's and the spread's 90 % interval.
+     - model bench, datasheet section 7
+   * - 33
+     - The sweep's transitions scatter about the trimmed gain's line by
+       about 10 e-, a third of the transition window's 30 e-, with a DNL of
+       7e-6 LSB.
+     - degrades margin
+     - The sweep is run again on the new core and its scatter compared.
+     - make sweep (doc/transfer)
+   * - 34
+     - The doubled-Cf fault is caught by the front end's step, which no
+       figure of the model reads, while the specification wants one circuit
+       fault to move a figure of the model.
+     - a fault aimed at the wrong figure
+     - A make target applies the patch to a copy and records the model's
+       predicted gain and first transition with and without it.
+     - doc/model record of the fault

@@ -22,8 +22,9 @@ with the kit's device generators in Magic, checked by Magic and netgen, and
 simulated from its extracted netlist in every bench of the column. The SAR
 logic (`rtl/sar.sv`) is co-simulated in ngspice through d_cosim with
 Verilator. The comparator stores the offset of each preamplifier stage on its
-coupling capacitors (output offset storage). The datasheet is
-`doc/datasheet.rst`.
+coupling capacitors (output offset storage), and searches the latch's own
+offset in every row before the conversion, stepping the floating latch
+inputs through MOS capacitors. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
