@@ -989,25 +989,32 @@ and the via 2 of one net on one track closer than 0.4 um are drawn as one.
 6.12 Wiring capacitance of the column
 -------------------------------------
 
-The column layout gives 221.8 fF of wiring capacitance, against an aim of
-167 fF, half the one-row drawing's 335 fF (run of
-``signoff run signoff/comparator.toml``). The resolve time at slow_cold on
-the extracted core is 29.7 ns against 18.6 ns on the schematic, in a run
-made while designing on a copy of the resolve bench with the step lines tied
-to VSS.
+The first column layout gave 221.8 fF of wiring capacitance, against an aim
+of 167 fF, half the one-row drawing's 335 fF (run of
+``signoff run signoff/comparator.toml``). The resolve bench at slow_cold gave
+29.9 ns on the extracted core against 18.6 ns on the schematic core, where
+the aim is 30 % above the schematic, about 24 ns.
 
 Cause: about 107 fF of it lies in the drawn devices before any wire: the
-MIMs' fringe and plates about 51 fF, the 60 MOS units about 46 fF (extracted
-one by one with their nets), and the resistor heads about 10 fF. The rest is
-about 1100 um of wire outside VSS, of which the supply takes 90 um of strap
-from the bottom channel to the latch rows, the stage-1 outputs each about
-30 um of strap from the foot of their strip, and the stubs of tall channels
-about 400 um. The stage-1 outputs carry 22 and 26 fF, which sets the resolve
-time.
+MIMs' fringe and plates about 51 fF, the 60 MOS units about 46 fF, and the
+resistor heads about 10 fF. Every wire of the top cell removed at once left
+118 fF. Each stage-1 output ran over four channels: the foot of its load
+strip at the bottom, the limiting diodes' gates, the stage's drains and,
+past the two tail rows, its storage pair, with 32 um of strap and 24 to
+37 um of track. The twin outputs of each stage lay on neighbouring tracks
+and coupled by 6.2 and 6.1 fF, which a differential signal sees twice.
 
-Fix: none yet. Fewer MOS units with shared diffusion, stage-1 loads whose
-ends reach the stage's own channel, and channels ordered to shorten stubs
-are the remedies.
+Fix: the tails moved under the input row, the limiting diodes' gates are
+joined to their drains in the row, and stage 1's strip rises from the
+channel of its storage pair, so each stage-1 output is one track of one
+channel. The twin outputs keep a track apart, capacitor pairs stand 2.5 um
+apart and straps are 0.38 um wide. The column gives 202.4 fF and 25.9 ns
+(sign-off run and resolve bench, extracted layout), so both aims are still
+missed. The extracted stage outputs carry 16.2 to 21.6 fF each, of which
+the storage and kickback MIMs' own fringe is about 7 fF. The rest of the
+wiring is spread over the tails' common nodes (17 to 22 fF), the ground and
+the supply. Tail units of shared diffusion and shorter load segments, which
+would let both strips end beside their own stage, are the remedies left.
 
 6.13 Gain lost to the limiting diodes' gates
 --------------------------------------------
@@ -1023,6 +1030,61 @@ multiplies its coupling to the opposite input.
 
 Fix: the diodes stand at both ends of their stage again, away from the
 input pair's gates.
+
+6.14 Latch tracks left asymmetric by a one-sided strap
+------------------------------------------------------
+
+With the latch's outer substrate taps removed, the extraction put latch_n
+one track below latch_p in the channel between the latch rows.
+
+Cause: the ground strap reaches that channel on the left only, and without
+taps at both ends the ground's track no longer spanned the row, so the left
+and right nets were packed on different tracks.
+
+Fix: over the latch a net that is its own mirror image is drawn symmetric
+about the centre line. latch_p and latch_n share a track again, with 10.9
+and 10.8 fF of wiring.
+
+6.15 Tail rows far from a substrate tap
+---------------------------------------
+
+After the tails moved under the input row, Magic's full rules reported 28
+LU.2 errors in the tail rows.
+
+Cause: the taps of stage 1 had covered the tails between the stages. At the
+bottom of the column no tap lay within 15 um.
+
+Fix: each tail row has one tap, the lower row at its left end and the upper
+row at its right end. The lower row then stands shifted by the tap's width,
+which leaves the common centroid of both tails in place.
+
+6.16 Via 3 enclosure on narrower straps
+---------------------------------------
+
+With 0.34 um straps and landings, KLayout reported 8 via3.5 errors and Magic
+32 at the capacitors' via 3 landings.
+
+Cause: a via 3 needs 0.09 um of metal 3 on two adjacent sides, and 0.34 um
+leaves 0.07 um.
+
+Fix: straps and landings are 0.38 um wide.
+
+6.17 Gain lost to left-packed stage rows
+----------------------------------------
+
+Packing both stage rows against the strips cut the wiring by 1.9 fF but
+gave a gain of 39.6 at fast_hot (core_gain, extracted layout), under the 40
+of the specification.
+
+Cause: the input pair moved sideways against the input capacitors below it,
+and the tracks of gate1_p and gate1_n grew apart to 7.9 and 13.9 um, with
+INP beside gate1_n. The input coupling was 0.609, against 0.636 in the first
+column layout.
+
+Fix: the stage rows are centred in their room again, which gives 40.4 at
+fast_hot with an input coupling of 0.619. The rest of the loss against the
+first column layout went with the diodes' gates, which had coupled each
+stage-1 output onto the input that moves with it.
 
 7 Benches
 =========

@@ -5,7 +5,7 @@
 """Draws blocks/comparator_core.sp into build/layout/comparator_core.gds.
 
 Devices come from the kit's generators in Magic; rows of them stand up the
-column from the input to the latch, with metal 2 channels between rows and
+column from the tails to the latch, with metal 2 channels between rows and
 metal 3 straps between channels, the loads as two strips along the left edge.
 
     python3 layout/comparator_core.py [--out build/layout]
@@ -44,11 +44,11 @@ STUB = 0.23               # metal 1 stub, as the generator's stripes
 VIA1_SIZE, VIA1_PAD = 0.15, 0.32
 TRACK, TRACK_PITCH, TRACK_GAP = 0.30, 0.70, 0.80
 VIA2_SIZE, VIA3_SIZE = 0.20, 0.20
-STRAP, STRAP_PITCH = 0.50, 0.80   # as wide as a via 2 landing, 0.3 apart
+STRAP, STRAP_PITCH = 0.38, 0.80   # as wide as a via 3 landing, 0.42 apart
 CHANNEL_MARGIN = 0.40
 UNIT_GAP = 0.70           # diffusion to diffusion
 WELL_GAP = 1.40           # n-diffusion to n-well
-PAIR_GAP = 0.50           # bottom plates of a mirrored capacitor pair
+PAIR_GAP = 2.50           # bottom plates of a mirrored capacitor pair
 CAP_CLEAR = 1.95          # capm.11 keeps unrelated metal 3 1.34 um from a MIM,
 CAP_SIDE = 1.50           # here from the bottom plate's outer edges to a strap's centre
 RES_PITCH = 1.00
@@ -132,8 +132,7 @@ def generate(requests, folder):
     script = ["proc make {name args} {\n  set before [cellname list allcells]\n  eval magic::gencell $args",
               "  foreach c [cellname list allcells] { if {[lsearch $before $c] < 0} { set new $c } }",
               "  cellname rename $new $name\n}", "cellname rename (UNNAMED) devices"]
-    # gencell edits an existing instance of the same name, so every call
-    # gets its own
+    # gencell edits an existing instance of the same name, so each call gets its own
     for number, (name, (model, options)) in enumerate(sorted(requests.items())):
         script.append(f"make {name} sky130::sky130_fd_pr__{model} device{number} {options}")
     script += ["load devices"] + [f"getcell {name}" for name in sorted(requests)]
@@ -154,8 +153,7 @@ def generate(requests, folder):
 
 
 def boxes(cell, layer):
-    return [polygon.bounding_box() for polygon in cell.polygons
-            if (polygon.layer, polygon.datatype) == layer]
+    return [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
 
 
 # ----------------------------------------------------------------- row items
@@ -249,35 +247,31 @@ class Core:
         pool = {number: [f"Xtail{number}_{k}" for k in range(6, 0, -1)] for number in "12"}
 
         def tails(order, flipped):
-            row = [mos(pool[number].pop(), flipped=flipped) for number in order.replace("D", "")]
-            for at in (at for at, number in enumerate(order) if number == "D"):
-                row.insert(at, self.dummy(row[0]))
+            row = [mos(pool[number].pop(), flipped=flipped) for number in order if number in "12"]
+            for at in (at for at, number in enumerate(order) if number in "DT"):
+                row.insert(at, self.dummy(row[at - 1]) if order[at] == "D" else tap("ptap", flipped))
             return row
 
-        # beside the strips a row is centred, or packed away from them to
-        # leave room for straps past its capacitors
-        rows = [
+        # both tails on one centroid, D 1 2 1 2 1 2 T over T 2 1 2 1 2 1 D, under the signal
+        # path, so that each stage's outputs share a channel with its storage pair. Rows beside
+        # the strips are centred, or packed away from them for straps past their capacitors.
+        rows = [("middle", tails("D121212T", True)), ("middle", tails("T212121D", False)),
             ("middle", [tap("ntap"), mos("Xclamp1_p"), mos("Xclamp1_n"),
                         cap("Xinput_cap_p", bottom_down=False), cap("Xinput_cap_n", True, bottom_down=False)]),
             ("middle", stage(1) + [mos("Xinput_switch_p", flipped=True), mos("Xinput_switch_n", flipped=True),
                                    tap("ptap")]),
-        ]
-        # the tails of both stages on one centroid, D 1 2 1 2 1 2 over 2 1 2 1 2 1 D,
-        # their gates in the channel between the two rows
-        rows += [("middle", tails("D121212", True)), ("middle", tails("212121D", False))]
-        rows += [
             ("right", [cap("Xstore1_p"), cap("Xstore1_n", True)]),
             ("middle", [tap("ntap", True), mos("Xclamp2_p", flipped=True), mos("Xclamp2_n", flipped=True)]
              + stage(2)),
-            ("right", [cap("Xkickback_p", top_down=True), cap("Xkickback_n", True, top_down=True)]),
-        ]
-        self.middle_rows = len(rows)
+            ("right", [cap("Xkickback_p", top_down=True), cap("Xkickback_n", True, top_down=True)])]
+        self.middle_rows, self.store_row = len(rows), 4
         rows.append(("centre", [cap("Xstore2_p"), cap("Xstore2_n", True)]))
 
-        # latch, mirrored about the centre line; the tail is split in two halves
+        # latch, mirrored about the centre line, its tap there to clear the
+        # stage-1 strip; the tail is split in two halves
         steps = [mos(f"Xstep_p{k}") for k in range(5)]
         tail = mos("Xlatch_tail", w=self.devices["Xlatch_tail"].params["w"] / 2)
-        left = [tap("ptap"), *steps, mos("Xcross_nmos_p"), mos("Xlatch_input_p"), tail]
+        left = [*steps, mos("Xcross_nmos_p"), mos("Xlatch_input_p"), tail]
         rows.append(("centre", left + [tap("ptap")] + self.mirrored(left)))
         left = [mos("Xclamp3_p", flipped=True), mos("Xreset_drain_p", flipped=True),
                 mos("Xreset_out_p", flipped=True, mirrored=True), mos("Xcross_pmos_p", flipped=True)]
@@ -383,6 +377,12 @@ class Core:
             centre = x + sign * (box[0][0] + box[1][0]) / 2
             pins.append(Pin(net, centre, box[0][1] if item.flipped else box[1][1], not item.flipped))
         box = gate[0]
+        if gate_net == drain:  # a diode's gate joins its drain in the row, out of the gate channel
+            (d0, dy0), (d1, dy1) = stripes[0]
+            xs = (d0, box[0][0]) if d1 < box[0][0] else (box[1][0], d1)
+            ys = (dy1, box[1][1]) if item.flipped else (box[0][1], dy0)
+            rect(cell, MET1, x + sign * xs[0], ys[0], x + sign * xs[1], ys[1])
+            return
         pins.append(Pin(gate_net, x + sign * (box[0][0] + box[1][0]) / 2,
                         box[1][1] if item.flipped else box[0][1], item.flipped))
 
@@ -445,10 +445,8 @@ class Core:
         self.straps = []
 
         def free(net, x, low, high):
-            # tracks reach over the strips only in the bottom channel and the
-            # one over the kickback row
-            beside = 0 < low < self.middle_rows or 0 < high < self.middle_rows
-            if not (self.middle_x if beside else EDGE) + STRAP / 2 <= x <= WIDTH - EDGE - STRAP / 2:
+            left = self.middle_x if low < self.middle_rows else self.strip_edge
+            if not left + STRAP / 2 <= x <= WIDTH - EDGE - STRAP / 2:
                 return False
             if any(a <= x <= b for row in rows[low:high] for a, b in row.blocked):
                 return False
@@ -534,6 +532,9 @@ class Core:
         for net, x, channel in ends + [(net, x, end) for net, x, *pair in self.straps for end in pair]:
             low, high = self.spans[channel].get(net, (x, x))
             self.spans[channel][net] = (min(low, x), max(high, x))
+            # over the latch a net that is its own mirror image keeps the tracks symmetric
+            if channel > self.middle_rows and mirror_name(net) == net:
+                self.spans[channel][net] = (min(low, x, 2 * CENTRE - x), max(high, x, 2 * CENTRE - x))
         self.tracks = [{} for _ in range(count)]
         for number, spans in enumerate(self.spans):
             lower = self.lower_nets(self.pins, number)
@@ -552,7 +553,9 @@ class Core:
                                 and all(placed.get(other, track) < track for other in lower.get(net, ()))),
                                key=lambda net: (balance[net] > 0, balance[net] >= 0, spans[net][0], net))
                 for net in ready:
-                    if net in placed or net in reserved or not clear(net, used):
+                    # a differential net keeps a track away from its twin
+                    beside = [spans[twin] for twin in [mirror_name(net)] if placed.get(twin) == track - 1]
+                    if net in placed or net in reserved or not clear(net, used + beside):
                         continue
                     placed[net] = track
                     used.append(spans[net])
@@ -621,7 +624,7 @@ class Core:
         plan, resistors = self.plan()
         self.build_cells(plan, resistors)
         strip_x = EDGE + 0.64
-        self.middle_x = strip_x + 7 * RES_PITCH + 0.64 + 0.7
+        self.middle_x, self.strip_edge = strip_x + 7 * RES_PITCH + 1.34, strip_x + 3 * RES_PITCH + 1.34
         # a row whose stubs would cross those of the row below in their shared
         # channel is moved sideways within its room
         rows = []
@@ -629,7 +632,8 @@ class Core:
             shifts = [0.0] if align == "centre" else [step * 0.1 * sign for step in range(15) for sign in (1, -1)]
             for shift in shifts:
                 row, (x0, x1) = self.build_row(items, align, index, shift)
-                if x0 < (self.middle_x if index < self.middle_rows else EDGE) - 1e-6 or x1 > WIDTH - EDGE + 1e-6:
+                left = self.middle_x if index < self.middle_rows else self.strip_edge
+                if x0 < left - 1e-6 or x1 > WIDTH - EDGE + 1e-6:
                     continue
                 for pin in row.pins:
                     pin.channel = index + 1 if pin.up else index
@@ -640,27 +644,26 @@ class Core:
             rows.append(row)
         self.pins = [pin for row in rows for pin in row.pins]
 
-        # loads: stage 1's ends in the bottom channel, stage 2's in the
-        # channel over the kickback capacitors
+        # loads: stage 1's ends in the channel of its storage pair, the strip
+        # rising past the latch; stage 2's in the channel over the kickback pair
         stages = sorted({name[:-2] for name in resistors})
-        lower, height, draw_lower = self.strip(stages[0] + "_p", stages[0] + "_n", strip_x, False, 0)
+        lower, height, draw_lower = self.strip(stages[0] + "_p", stages[0] + "_n", strip_x, False,
+                                               self.store_row)
         upper, _, draw_upper = self.strip(stages[1] + "_p", stages[1] + "_n", strip_x + 4 * RES_PITCH,
                                           True, self.middle_rows)
         self.pins += lower + upper
         self.place_straps(rows)
         counts = self.assign_tracks(len(rows) + 1)
 
-        # stack from the bottom, padded above the first channel until the
-        # strips fit beside the middle rows
+        # stack from the bottom, raised until the stage-2 strip fits beside the middle rows
         heights = [2 * CHANNEL_MARGIN + max(count - 1, 0) * TRACK_PITCH for count in counts]
-        beside = sum(row.top - row.bottom for row in rows[:self.middle_rows]) + sum(heights[1:self.middle_rows])
-        padding = max(0.0, height + 0.5 - beside)
-        y, self.channel_y = 0.0, []
+        y = height - sum(row.top - row.bottom for row in rows[:self.middle_rows]) - sum(heights[:self.middle_rows])
+        y, self.channel_y = max(0.0, y), []
         for number, height_here in enumerate(heights):
             self.channel_y.append(y + CHANNEL_MARGIN)
             y += height_here
-            if number == 0:
-                foot, y = y, y + padding
+            if number == self.store_row:
+                foot = y
             if number == self.middle_rows:
                 draw_upper(y - height_here - height)
             if number < len(rows):
@@ -682,13 +685,10 @@ def main():
     parser.add_argument("--netlist", default=str(NETLIST))
     arguments = parser.parse_args()
     folder = Path(arguments.out)
-    ports, devices = read_netlist(Path(arguments.netlist))
-    core = Core(ports, devices, folder)
-    top = core.build()
+    top = Core(*read_netlist(Path(arguments.netlist)), folder).build()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
-    out = folder / f"{CELL}.gds"
-    library.write_gds(str(out))
+    library.write_gds(str(out := folder / f"{CELL}.gds"))
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"wrote {out}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
     return 0
