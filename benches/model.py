@@ -6,6 +6,7 @@ import json
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,11 +19,12 @@ from dulsar import model, tester, transfer  # noqa: E402
 # Six mismatch samples of the front end, ladder and comparator take about
 # 3 of the bench's 11 minutes of one thread at slow_cold, the transistor
 # column about 7. CI runs this beside the trimmed bench, so the samples stay
-# few, and the sigmas are known to about 30%.
+# few, and each sigma is printed with its interval.
 SAMPLES = 6
 FIRST_SEED = 101
 COLUMNS = 1000
 POPULATION_SEED = 7
+CONFIDENCE = 0.9
 
 # The front end is measured at two charges near transitions 1 and 15.
 LOW_CHARGE_E = 100.0
@@ -41,6 +43,7 @@ PREDICTION_MARGIN_E = 35.0
 ATTEMPTS = 3
 
 PARAMETER_FILE = "model_parameters.json"
+TERMS_FILE = "model_terms.json"
 
 
 # ----------------------------------------------------------------- decks
@@ -115,20 +118,26 @@ class Recorder:
 
 
 def find_transitions(column, trim, start, unchecked):
-    """Transitions of `start` searched on the column to RESOLUTION_E. Brackets
-    in `unchecked` come from the model; a reading at one of their edges on the
-    wrong side makes a new bracket from every reading so far, and that
-    transition is searched again."""
+    """Transitions of `start` searched on the column to RESOLUTION_E, each in
+    its own runs, side by side. Brackets in `unchecked` come from the model; a
+    reading at one of their edges on the wrong side makes a new bracket from
+    every reading so far, and that transition is searched again."""
     found, readings = {}, []
     for _ in range(ATTEMPTS):
-        recorder = Recorder(column, trim, [start[code].above_e for code in unchecked])
-        searched = transfer.search(recorder, start, resolution_e=RESOLUTION_E, points=POINTS,
-                                   scatter_e=SCATTER_E)
-        readings += recorder.readings
+        codes = sorted(start)
+        recorders = {code: Recorder(column, trim, [start[code].above_e] if code in unchecked else [])
+                     for code in codes}
+        searched = {}
+        for part in simulate.side_by_side(
+                [lambda code=code: transfer.search(recorders[code], {code: start[code]}, resolution_e=RESOLUTION_E,
+                                                   points=POINTS, scatter_e=SCATTER_E) for code in codes]):
+            searched.update(part)
+        for code in codes:
+            readings += recorders[code].readings
         missed = []
         for code in unchecked:
-            below = recorder.code_at(start[code].below_e)
-            above = recorder.code_at(start[code].above_e)
+            below = recorders[code].code_at(start[code].below_e)
+            above = recorders[code].code_at(start[code].above_e)
             if below is None or above is None or below >= code or above < code:
                 missed.append(code)
         found.update({code: searched[code] for code in start if code not in missed})
@@ -174,6 +183,15 @@ def show(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
 
+def show_sigma(name, unit, value, dof):
+    """A sigma and the ends of its interval at CONFIDENCE, as NAME_UNIT,
+    NAME_low_UNIT and NAME_high_UNIT."""
+    low, high = model.sigma_interval(value, dof, CONFIDENCE)
+    show(f"{name}_{unit}", value)
+    show(f"{name}_low_{unit}", low)
+    show(f"{name}_high_{unit}", high)
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -181,47 +199,76 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     column = simulate.Column(header, netlist, folder)
+    seeds = [FIRST_SEED + index for index in range(SAMPLES)]
+    offset_text = simulate.bench_deck(ROOT, "offset", header, netlist)
+    ladder_text = ladder_deck(header, netlist)
 
-    # ------------------------------------------------------------- injection capacitance, as the tester takes it
-    cinj = tester.check_cinj(column.measure_cinj())
+    # ------------------------------------------------------------- decks side by side with the column's runs
+    # The term decks wait for a free slot behind the column's own runs. A
+    # failure stops the bench once every started deck has ended.
+    decks = ThreadPoolExecutor(max_workers=8 + 3 * SAMPLES)
+    try:
+        calibration = decks.submit(column.measure_cinj)
+        ladder = decks.submit(taps, ladder_text, folder, "ladder_taps")
+        offset = decks.submit(run, offset_text, folder, "offset", "offset_mv")
+        noise = decks.submit(run, simulate.bench_deck(ROOT, "noise", header, netlist), folder, "noise", "enc_e")
+        comparator = decks.submit(run, simulate.bench_deck(ROOT, "model_comparator", header, netlist), folder,
+                                  "comparator", "preamplifier_gain", "output_noise_mv", "input_ff")
+        sample_taps = [decks.submit(taps, sample_deck(ladder_text, header, seed), folder, f"ladder_seed{seed}")
+                       for seed in seeds]
+        sample_offsets = [decks.submit(run, sample_deck(offset_text, header, seed), folder, f"offset_seed{seed}",
+                                       "offset_mv") for seed in seeds]
 
-    # ------------------------------------------------------------- nominal terms
-    text, steps = front_deck(header, netlist, cinj)
-    cinj_ff, zero_mv, low, high = front_chains(text, steps, folder, "front")
-    ladder = taps(ladder_deck(header, netlist), folder, "ladder_taps")
-    (comparator_offset_mv,) = run(simulate.bench_deck(ROOT, "offset", header, netlist), folder,
-                                  "offset", "offset_mv")
-    (front_enc_e,) = run(simulate.bench_deck(ROOT, "noise", header, netlist), folder, "noise", "enc_e")
-    gain, output_mv, input_ff = run(simulate.bench_deck(ROOT, "model_comparator", header, netlist),
-                                    folder, "comparator", "preamplifier_gain", "output_noise_mv", "input_ff")
-    parameters = model.Parameters(corner, temp_c, cinj_ff, low, high, zero_mv, comparator_offset_mv,
-                                  ladder, front_enc_e, model.comparator_noise_mv(output_mv, gain), input_ff)
-    nominal = parameters.column()
+        # --------------------------------------------------------- injection capacitance, as the tester takes it
+        cinj = tester.check_cinj(calibration.result())
+        text, steps = front_deck(header, netlist, cinj)
+        front = decks.submit(front_chains, text, steps, folder, "front")
+        sample_fronts = [decks.submit(front_chains, sample_deck(text, header, seed), steps, folder,
+                                      f"front_seed{seed}") for seed in seeds]
 
-    # ------------------------------------------------------------- mismatch samples
-    samples = {"cinj": [], "conversion": [], "pixel_gain": [], "division": [], "sh_gain": [], "step": [],
-               "zero": [], "comparator": [], "taps": []}
-    for index in range(SAMPLES):
-        seed = FIRST_SEED + index
-        sample_cinj, sample_zero, _, sample_high = front_chains(sample_deck(text, header, seed), steps,
-                                                                folder, f"front_seed{seed}")
-        samples["cinj"].append(sample_cinj)
-        samples["conversion"].append(sample_high.conversion_mv)
-        samples["pixel_gain"].append(sample_high.pixel_gain)
-        samples["division"].append(sample_high.clamp_division)
-        samples["sh_gain"].append(sample_high.sh_gain)
-        samples["step"].append(sample_high.step_mv)
-        samples["zero"].append(sample_zero)
-        samples["taps"].append(taps(sample_deck(ladder_deck(header, netlist), header, seed), folder,
-                                    f"ladder_seed{seed}"))
-        samples["comparator"] += run(sample_deck(simulate.bench_deck(ROOT, "offset", header, netlist),
-                                                 header, seed), folder, f"offset_seed{seed}", "offset_mv")
-    unit, spans = model.ladder_spreads(samples["taps"])
-    spreads = model.Spreads(cinj=model.relative_sigma(samples["cinj"], "Cinj"),
-                            front_step=model.relative_sigma(samples["step"], "front-end step"),
-                            zero_mv=model.sigma(samples["zero"], "zero"),
-                            comparator_offset_mv=model.sigma(samples["comparator"], "comparator offset"),
-                            ladder_unit=unit, ladder_span=spans)
+        # --------------------------------------------------------- tester's trim on the transistor column
+        search = decks.submit(tester.search_trim, column.read, cinj, simulate.side_by_side)
+
+        # --------------------------------------------------------- nominal terms
+        cinj_ff, zero_mv, low, high = front.result()
+        (comparator_offset_mv,) = offset.result()
+        (front_enc_e,) = noise.result()
+        gain, output_mv, input_ff = comparator.result()
+        parameters = model.Parameters(corner, temp_c, cinj_ff, low, high, zero_mv, comparator_offset_mv,
+                                      ladder.result(), front_enc_e, model.comparator_noise_mv(output_mv, gain),
+                                      input_ff)
+        nominal = parameters.column()
+
+        # --------------------------------------------------------- mismatch samples
+        samples = {"cinj": [], "conversion": [], "pixel_gain": [], "division": [], "sh_gain": [], "step": [],
+                   "zero": [], "comparator": [], "taps": []}
+        for index in range(SAMPLES):
+            sample_cinj, sample_zero, _, sample_high = sample_fronts[index].result()
+            samples["cinj"].append(sample_cinj)
+            samples["conversion"].append(sample_high.conversion_mv)
+            samples["pixel_gain"].append(sample_high.pixel_gain)
+            samples["division"].append(sample_high.clamp_division)
+            samples["sh_gain"].append(sample_high.sh_gain)
+            samples["step"].append(sample_high.step_mv)
+            samples["zero"].append(sample_zero)
+            samples["taps"].append(sample_taps[index].result())
+            samples["comparator"] += sample_offsets[index].result()
+        unit, spans = model.ladder_spreads(samples["taps"])
+        spreads = model.Spreads(cinj=model.relative_sigma(samples["cinj"], "Cinj"),
+                                front_step=model.relative_sigma(samples["step"], "front-end step"),
+                                zero_mv=model.sigma(samples["zero"], "zero"),
+                                comparator_offset_mv=model.sigma(samples["comparator"], "comparator offset"),
+                                ladder_unit=unit, ladder_span=spans)
+
+        # The terms are written before the column's search ends, so a column
+        # that the tester refuses still leaves them.
+        terms = {"parameters": model.parameters_to_dict(parameters), "spreads": model.spreads_to_dict(spreads)}
+        (folder / TERMS_FILE).write_text(json.dumps(terms, indent=1) + "\n")
+        result = search.result()
+    except BaseException:
+        decks.shutdown(wait=True, cancel_futures=True)
+        raise
+    decks.shutdown(wait=True)
 
     # ------------------------------------------------------------- terms
     step, intercept = model.front_transfer(low, high)
@@ -247,20 +294,23 @@ def main():
     show("comparator_ktc_mv", ktc_mv)
     show("noise_e", parameters.noise_e())
 
-    # ------------------------------------------------------------- spreads
-    show("sigma_cinj_pct", 100 * spreads.cinj)
-    show("sigma_diode_capacitance_pct", 100 * model.relative_sigma(samples["conversion"], "DIODE conversion"))
-    show("sigma_pixel_gain_pct", 100 * model.relative_sigma(samples["pixel_gain"], "pixel gain"))
-    show("sigma_clamp_division_pct", 100 * model.relative_sigma(samples["division"], "clamp division"))
-    show("sigma_sh_gain_pct", 100 * model.relative_sigma(samples["sh_gain"], "S/H gain"))
-    show("sigma_front_step_pct", 100 * spreads.front_step)
-    show("sigma_zero_mv", spreads.zero_mv)
-    show("sigma_comparator_offset_mv", spreads.comparator_offset_mv)
-    show("sigma_ladder_unit_pct", 100 * spreads.ladder_unit)
-    show("sigma_ladder_span_pct", 100 * spreads.ladder_span[tester.FIRST_TRIM])
+    # ------------------------------------------------------------- spreads and their intervals
+    dof = model.spread_dof(SAMPLES)
+    show_sigma("sigma_cinj", "pct", 100 * spreads.cinj, dof["cinj"])
+    show_sigma("sigma_diode_capacitance", "pct",
+               100 * model.relative_sigma(samples["conversion"], "DIODE conversion"), SAMPLES - 1)
+    show_sigma("sigma_pixel_gain", "pct", 100 * model.relative_sigma(samples["pixel_gain"], "pixel gain"),
+               SAMPLES - 1)
+    show_sigma("sigma_clamp_division", "pct", 100 * model.relative_sigma(samples["division"], "clamp division"),
+               SAMPLES - 1)
+    show_sigma("sigma_sh_gain", "pct", 100 * model.relative_sigma(samples["sh_gain"], "S/H gain"), SAMPLES - 1)
+    show_sigma("sigma_front_step", "pct", 100 * spreads.front_step, dof["front_step"])
+    show_sigma("sigma_zero", "mv", spreads.zero_mv, dof["zero_mv"])
+    show_sigma("sigma_comparator_offset", "mv", spreads.comparator_offset_mv, dof["comparator_offset_mv"])
+    show_sigma("sigma_ladder_unit", "pct", 100 * spreads.ladder_unit, dof["ladder_unit"])
+    show_sigma("sigma_ladder_span", "pct", 100 * spreads.ladder_span[tester.FIRST_TRIM], dof["ladder_span"])
 
-    # ------------------------------------------------------------- tester's trim on the transistor column
-    result = tester.search_trim(column.read, cinj)
+    # ------------------------------------------------------------- the search's trials
     for trial in result.trials:
         print(f"trial at trim {trial.trim}: codes {list(trial.codes)}, {trial.verdict}")
     print(result.note)
@@ -289,15 +339,18 @@ def main():
     print(f"model_trim = {own.trim}")
     population = model.trimmed_population(parameters, spreads, COLUMNS, POPULATION_SEED)
     quiet = model.trimmed_population(parameters, spreads, COLUMNS, POPULATION_SEED, noise=False)
+    spread_low, spread_high = model.gain_sigma_interval(parameters, spreads, SAMPLES, COLUMNS, POPULATION_SEED,
+                                                        CONFIDENCE)
     show("gain_sigma_pct", model.gain_sigma_pct(population))
+    show("gain_sigma_low_pct", spread_low)
+    show("gain_sigma_high_pct", spread_high)
     show("gain_sigma_noiseless_pct", model.gain_sigma_pct(quiet))
     show("gain_mean_e_per_lsb", sum(item.gain for item in population) / COLUMNS)
     show("columns_meeting_pct", 100 * sum(item.meets() for item in population) / COLUMNS)
 
     # ------------------------------------------------------------- parameters for the make targets
-    record = {"parameters": model.parameters_to_dict(parameters), "spreads": model.spreads_to_dict(spreads),
-              "column": {"trim": result.trim, "first_transition_e": first.charge_e,
-                         "last_transition_e": last.charge_e}}
+    record = dict(terms, column={"trim": result.trim, "first_transition_e": first.charge_e,
+                                 "last_transition_e": last.charge_e})
     (folder / PARAMETER_FILE).write_text(json.dumps(record, indent=1) + "\n")
     print(f"column_runs = {column.runs + 1}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

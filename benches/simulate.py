@@ -2,9 +2,14 @@
 # simulate.py    the transistor column as the tester's reader
 # ============================================================================
 """Drives ngspice decks of the whole column for the trim search."""
+import heapq
+import itertools
 import math
+import os
 import re
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from benches import row_timing
@@ -152,6 +157,62 @@ def convert_deck(root, header, netlist, trim, cinj_f):
     return bench_deck(root, "convert", header, netlist, trim=trim, cinj=f"{cinj_f:.6e}")
 
 
+# ----------------------------------------------------------------- decks side by side
+# signoff counts a command bench as one job, so its decks share a few cores
+# of their own. A deck of the transistor column asks with priority 0 and
+# goes ahead of the waiting term decks, because the column's runs are the
+# bench's longest chain.
+DECKS = int(os.environ.get("DULSAR_DECKS", "3"))
+COLUMN_PRIORITY = 0
+TERM_PRIORITY = 1
+
+
+class Slots:
+    """At most `count` decks at once; a waiting deck of lower priority number goes first."""
+
+    def __init__(self, count):
+        if count < 1:
+            raise SimulationError(f"{count} decks at once")
+        self.count = count
+        self.busy = 0
+        self.waiting = []
+        self.tickets = itertools.count()
+        self.condition = threading.Condition()
+
+    def acquire(self, priority):
+        with self.condition:
+            ticket = (priority, next(self.tickets))
+            heapq.heappush(self.waiting, ticket)
+            while self.busy >= self.count or self.waiting[0] != ticket:
+                self.condition.wait()
+            heapq.heappop(self.waiting)
+            self.busy += 1
+            self.condition.notify_all()
+
+    def release(self):
+        with self.condition:
+            self.busy -= 1
+            self.condition.notify_all()
+
+
+SLOTS = Slots(DECKS)
+
+
+def side_by_side(calls):
+    """Runs each call of `calls` (functions without arguments) in its own
+    thread and returns their results in order. Every call is waited for, and
+    the first failure is then raised, so no deck is left running or unread."""
+    calls = list(calls)
+    if not calls:
+        return []
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+    for future in futures:
+        if future.exception() is not None:
+            raise future.exception()
+    return [future.result() for future in futures]
+
+
 # ----------------------------------------------------------------- runs
 def expand(text, root):
     """Inlines the project's includes and fills in $ROOT, which ngspice
@@ -162,18 +223,21 @@ def expand(text, root):
     return ROOT_INCLUDE.sub(inline, text).replace("$ROOT", str(root))
 
 
-def run_deck(text, folder, name, root=None, timeout=1800):
+def run_deck(text, folder, name, root=None, timeout=1800, priority=TERM_PRIORITY):
     folder = Path(folder)
     text = expand(text, Path(root or Path(__file__).resolve().parent.parent))
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
+    SLOTS.acquire(priority)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                                 text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name} timed out after {timeout} s") from error
+    finally:
+        SLOTS.release()
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"{name} failed (exit {result.returncode}), see {log}")
@@ -192,10 +256,11 @@ class Column:
         self.folder = Path(folder)
         self.cinj_f = cinj_f
         self.runs = 0
+        self.counting = threading.Lock()
 
     def measure_cinj(self, step_v=0.1):
         deck = trial_deck(self.header, self.netlist, 8, [], calibration_v=step_v)
-        (self.cinj_f,) = require(run_deck(deck, self.folder, "calibrate"), "cinj_f")
+        (self.cinj_f,) = require(run_deck(deck, self.folder, "calibrate", priority=COLUMN_PRIORITY), "cinj_f")
         return self.cinj_f
 
     def steps(self, charges_e):
@@ -210,9 +275,11 @@ class Column:
         """Codes of the charges, converted in their order, and VSH in hold
         for the charges in held_e."""
         held = [list(charges_e).index(charge) for charge in held_e]
-        self.runs += 1
+        with self.counting:
+            self.runs += 1
+            number = self.runs
         deck = trial_deck(self.header, self.netlist, trim, self.steps(charges_e), held=held)
-        figures = run_deck(deck, self.folder, f"trial{self.runs}_trim{trim}")
+        figures = run_deck(deck, self.folder, f"trial{number}_trim{trim}", priority=COLUMN_PRIORITY)
         codes = require(figures, *(f"code_{index}" for index in range(len(charges_e))))
         levels = require(figures, *(f"vsh_{index}" for index in held))
         return [int(code) for code in codes], dict(zip(held_e, levels))

@@ -430,6 +430,114 @@ def array_yield(population: Sequence[Trimmed], columns: int = ARRAY_COLUMNS) -> 
     return good / arrays, arrays
 
 
+# ---------------------------------------------------------------- intervals of sampled sigmas
+# The sigmas of Spreads that a column draws independently, for the joint
+# interval of the gain spread.
+SPREAD_TERMS = 6
+
+
+def regularized_gamma(a: float, x: float) -> float:
+    """P(a, x), the regularized lower incomplete gamma function: a series below
+    x = a + 1, the continued fraction of 1 - P above."""
+    if a <= 0:
+        raise ModelError(f"gamma function of order {a}")
+    if x <= 0:
+        return 0.0
+    scale = math.exp(-x + a * math.log(x) - math.lgamma(a))
+    if x < a + 1:
+        term = total = 1 / a
+        order = a
+        while abs(term) > abs(total) * 1e-16:
+            order += 1
+            term *= x / order
+            total += term
+        return scale * total
+    tiny = 1e-300
+    b = x + 1 - a
+    c, d = 1 / tiny, 1 / b
+    fraction = d
+    for index in range(1, 10000):
+        numerator = -index * (index - a)
+        b += 2
+        d = numerator * d + b
+        d = 1 / (d if abs(d) > tiny else tiny)
+        c = b + numerator / c
+        c = c if abs(c) > tiny else tiny
+        fraction *= d * c
+        if abs(d * c - 1) < 1e-16:
+            break
+    return 1 - scale * fraction
+
+
+def chi_square_quantile(probability: float, dof: float) -> float:
+    """x with P(chi2 of dof degrees of freedom < x) = probability, by bisection."""
+    if not 0 < probability < 1 or dof <= 0:
+        raise ModelError(f"no chi-square quantile at {probability} with {dof} degrees of freedom")
+    low, high = 0.0, max(1.0, 2.0 * dof)
+    while regularized_gamma(dof / 2, high / 2) < probability:
+        low, high = high, 2 * high
+    while high - low > 1e-13 * high:
+        middle = (low + high) / 2
+        if regularized_gamma(dof / 2, middle / 2) < probability:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def sigma_interval(value: float, dof: float, confidence: float = 0.9) -> tuple[float, float]:
+    """Two-sided interval of a normal sigma from a sample sigma s with dof degrees
+    of freedom: s sqrt(dof / chi2((1 + c) / 2)) to s sqrt(dof / chi2((1 - c) / 2))."""
+    if not 0 < confidence < 1:
+        raise ModelError(f"confidence {confidence} is not between 0 and 1")
+    tail = (1 - confidence) / 2
+    return (value * math.sqrt(dof / chi_square_quantile(1 - tail, dof)),
+            value * math.sqrt(dof / chi_square_quantile(tail, dof)))
+
+
+def spread_dof(samples: int) -> dict[str, int]:
+    """Degrees of freedom of each sigma of Spreads from `samples` mismatch samples.
+    The ladder unit pools the 15 DNL steps of every sample, which sum to zero."""
+    if samples < 2:
+        raise ModelError(f"{samples} samples give no sigma")
+    single = samples - 1
+    return {"cinj": single, "front_step": single, "zero_mv": single, "comparator_offset_mv": single,
+            "ladder_unit": samples * (TAPS - 2), "ladder_span": single}
+
+
+def spreads_interval(spreads: Spreads, samples: int, confidence: float = 0.9) -> tuple[Spreads, Spreads]:
+    """Spreads with every sigma at the low end of its interval, and at the high end."""
+    dof = spread_dof(samples)
+    ends = []
+    for end in (0, 1):
+        def bound(name):
+            return sigma_interval(1.0, dof[name], confidence)[end]
+
+        ends.append(Spreads(cinj=spreads.cinj * bound("cinj"),
+                            front_step=spreads.front_step * bound("front_step"),
+                            zero_mv=spreads.zero_mv * bound("zero_mv"),
+                            comparator_offset_mv=spreads.comparator_offset_mv * bound("comparator_offset_mv"),
+                            ladder_unit=spreads.ladder_unit * bound("ladder_unit"),
+                            ladder_span=[span * bound("ladder_span") for span in spreads.ladder_span]))
+    return ends[0], ends[1]
+
+
+def gain_sigma_interval(parameters: Parameters, spreads: Spreads, samples: int, count: int, seed: int,
+                        confidence: float = 0.9) -> tuple[float, float]:
+    """Gain spread after trim, in %, with every sampled sigma at the low and then
+    the high end of its interval at 1 - (1 - c) / SPREAD_TERMS, so that all of
+    them lie inside their intervals together with at least the confidence c.
+
+    The spread rises with the sigmas of the zero, Cinj and front-end step, which
+    set it. The others move it by no more than the drawn columns' own sampling
+    error, so the two ends bound it at c to within that error.
+    """
+    each = 1 - (1 - confidence) / SPREAD_TERMS
+    low, high = spreads_interval(spreads, samples, each)
+    return (gain_sigma_pct(trimmed_population(parameters, low, count, seed)),
+            gain_sigma_pct(trimmed_population(parameters, high, count, seed)))
+
+
 # ---------------------------------------------------------------- records
 def parameters_to_dict(parameters: Parameters) -> dict:
     def chain_dict(item: Chain) -> dict:

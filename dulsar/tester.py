@@ -42,6 +42,15 @@ CINJ_RANGE_F = (0.1e-15, 100e-15)
 # injection_step_v() gives, and returns the codes that the column converts.
 Reader = Callable[[int, Sequence[float]], Sequence[int]]
 
+# A runner takes independent readings, as calls without arguments, and
+# returns their results in order. The default takes them one after the
+# other; a simulation driver may run them side by side.
+Runner = Callable[[Sequence[Callable[[], tuple[int, ...]]]], Sequence[tuple[int, ...]]]
+
+
+def in_turn(calls: Sequence[Callable[[], tuple[int, ...]]]) -> list[tuple[int, ...]]:
+    return [call() for call in calls]
+
 
 # ---------------------------------------------------------------- errors
 class TesterError(Exception):
@@ -97,15 +106,17 @@ def injected_charge_e(step_v: float, cinj_f: float) -> float:
 
 
 # ---------------------------------------------------------------- trim search
-def search_trim(read: Reader, cinj_f: float) -> TrimResult:
-    """Binary-search the trim so that the code-15 threshold splits the test charges."""
+def search_trim(read: Reader, cinj_f: float, runner: Runner = in_turn) -> TrimResult:
+    """Binary-search the trim so that the code-15 threshold splits the test charges.
+    Each trial follows from the last; only the repeated readings of one trial
+    go to the runner."""
     steps = tuple(injection_step_v(charge, cinj_f) for charge in TEST_CHARGES_E)
     low, high = TRIM_CODES[0], TRIM_CODES[-1]
     trim = FIRST_TRIM
     trials: list[Trial] = []
 
     for _ in range(MAX_TRIALS):
-        codes, verdict = read_trial(read, trim)
+        codes, verdict = read_trial(read, trim, runner)
         trials.append(Trial(trim, TEST_CHARGES_E, steps, codes, verdict))
         if verdict == "split":
             return TrimResult(trim, tuple(trials), True, f"split at trim {trim}")
@@ -129,13 +140,16 @@ def search_trim(read: Reader, cinj_f: float) -> TrimResult:
     return TrimResult(closest, tuple(trials), False, note)
 
 
-def read_trial(read: Reader, trim: int) -> tuple[tuple[int, ...], str]:
+def read_trial(read: Reader, trim: int, runner: Runner = in_turn) -> tuple[tuple[int, ...], str]:
     """Codes and verdict of one trial. Near the threshold the verdict is the
     majority of NEAR_READS readings, and a three-way tie is a split."""
     codes = read_pair(read, trim)
     if not any(THRESHOLD_CODE - 1 <= code <= THRESHOLD_CODE for code in codes):
         return codes, trial_verdict(codes)
-    readings = [codes] + [read_pair(read, trim) for _ in range(NEAR_READS - 1)]
+    again = runner([lambda: read_pair(read, trim)] * (NEAR_READS - 1))
+    if len(again) != NEAR_READS - 1:
+        raise TesterError(f"trim {trim}: {len(again)} repeated readings, {NEAR_READS - 1} expected")
+    readings = [codes] + [tuple(pair) for pair in again]
     verdicts = [trial_verdict(pair) for pair in readings]
     verdict = max(set(verdicts), key=verdicts.count)
     if verdicts.count(verdict) == 1:

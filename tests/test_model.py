@@ -298,3 +298,87 @@ def test_search_keeps_a_good_bracket():
     found = bench.find_transitions(column, 8, start, [1])
     for code in (1, 15):
         assert found[code].below_e <= column.transition_e(8, code) <= found[code].above_e
+
+
+# ----------------------------------------------------------------- intervals of sampled sigmas
+def test_chi_square_quantiles_of_known_tables():
+    assert model.chi_square_quantile(0.05, 5) == pytest.approx(1.145476, abs=1e-6)
+    assert model.chi_square_quantile(0.95, 5) == pytest.approx(11.070498, abs=1e-6)
+    assert model.chi_square_quantile(0.95, 1) == pytest.approx(3.841459, abs=1e-6)
+    assert model.chi_square_quantile(0.95, 84) == pytest.approx(106.395, abs=1e-3)
+    assert model.chi_square_quantile(0.9, 2) == pytest.approx(-2 * math.log(0.1), rel=1e-12)
+
+
+def test_chi_square_quantile_refuses_impossible_requests():
+    for probability, dof in ((0.0, 5), (1.0, 5), (0.5, 0)):
+        with pytest.raises(model.ModelError):
+            model.chi_square_quantile(probability, dof)
+
+
+def test_sigma_interval_of_six_samples():
+    low, high = model.sigma_interval(1.0, 5, 0.9)
+    assert low == pytest.approx(0.6720, abs=1e-4)
+    assert high == pytest.approx(2.0893, abs=1e-4)
+    assert model.sigma_interval(0.3, 5, 0.9) == pytest.approx((0.3 * low, 0.3 * high))
+    narrow = model.sigma_interval(1.0, 84, 0.9)
+    assert low < narrow[0] < 1 < narrow[1] < high
+
+
+def test_interval_covers_the_true_sigma_nine_times_in_ten():
+    rng = random.Random(21)
+    hits = 0
+    for _ in range(2000):
+        values = [rng.gauss(0.0, 1.0) for _ in range(6)]
+        low, high = model.sigma_interval(model.sigma(values, "draw"), 5, 0.9)
+        hits += low <= 1.0 <= high
+    assert hits / 2000 == pytest.approx(0.9, abs=0.02)
+
+
+def test_spreads_interval_scales_each_sigma_by_its_own_degrees_of_freedom():
+    spreads = model.Spreads(0.002, 0.005, 0.5, 0.3, 0.003, [0.002] * 16)
+    low, high = model.spreads_interval(spreads, 6, 0.9)
+    assert model.spread_dof(6)["ladder_unit"] == 84
+    assert low.zero_mv == pytest.approx(0.5 * 0.6720, abs=1e-4)
+    assert high.cinj == pytest.approx(0.002 * 2.0893, abs=1e-6)
+    assert high.ladder_span == [pytest.approx(0.002 * 2.0893, abs=1e-6)] * 16
+    assert low.ladder_unit / 0.003 == pytest.approx(model.sigma_interval(1.0, 84, 0.9)[0])
+    with pytest.raises(model.ModelError):
+        model.spread_dof(1)
+
+
+def test_gain_spread_interval_brackets_the_figure():
+    parameters = model.Parameters("typical", 27.0, 2.6, chain_for(100, 23.0, 0.0), chain_for(1500, 23.0, 0.0),
+                                  0.0, 0.0, linear_taps(), 25.0, 0.2, 58.0)
+    spreads = model.Spreads(0.005, 0.008, 2.5, 0.35, 0.003, [0.003] * 16)
+    figure = model.gain_sigma_pct(model.trimmed_population(parameters, spreads, 300, 7))
+    low, high = model.gain_sigma_interval(parameters, spreads, 6, 300, 7, 0.9)
+    assert low < figure < high
+
+
+# ----------------------------------------------------------------- transitions side by side
+def test_a_failing_transition_search_fails_the_bench():
+    column = ideal_column(offset_mv=2.3)
+    read = column.read
+
+    def failing(trim, charges):
+        if max(charges) > 1000:
+            raise bench.simulate.SimulationError("deck of transition 15 failed")
+        return read(trim, charges)
+    column.read = failing
+    start = {1: transfer.Transition(1, 50.0, 130.0), 15: transfer.Transition(15, 1474.0, 1526.0)}
+    with pytest.raises(bench.simulate.SimulationError, match="transition 15"):
+        bench.find_transitions(column, 8, start, [1])
+
+
+def test_each_transition_is_searched_in_runs_of_its_own():
+    column = ideal_column(offset_mv=2.3)
+    read, runs = column.read, []
+
+    def recording(trim, charges):
+        runs.append(list(charges))
+        return read(trim, charges)
+    column.read = recording
+    start = {1: transfer.Transition(1, 50.0, 130.0), 15: transfer.Transition(15, 1474.0, 1526.0)}
+    bench.find_transitions(column, 8, start, [1, 15])
+    assert runs
+    assert all(max(charges) < 800 or min(charges) > 800 for charges in runs)

@@ -98,3 +98,85 @@ def test_expand_inlines_includes_and_fills_root(tmp_path):
 def test_expand_fails_on_a_missing_include(tmp_path):
     with pytest.raises(FileNotFoundError):
         simulate.expand('.include "$ROOT/benches/none.sp"\n', tmp_path)
+
+
+# ----------------------------------------------------------------- decks side by side
+def fake_ngspice(folder, body):
+    """An ngspice on PATH that runs `body` as a shell script in the deck's folder."""
+    tool = folder / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\n" + body)
+    tool.chmod(0o755)
+    return f"{tool.parent}:/usr/bin:/bin"
+
+
+def test_side_by_side_keeps_the_order():
+    assert simulate.side_by_side([lambda index=index: index * index for index in range(5)]) == [0, 1, 4, 9, 16]
+    assert simulate.side_by_side([]) == []
+
+
+def test_side_by_side_waits_for_every_call_and_raises_the_failure():
+    finished = []
+
+    def slow():
+        import time
+        time.sleep(0.2)
+        finished.append("slow")
+        return 1
+
+    def failing():
+        raise simulate.SimulationError("deck failed")
+    with pytest.raises(simulate.SimulationError, match="deck failed"):
+        simulate.side_by_side([failing, slow])
+    assert finished == ["slow"]
+
+
+def test_decks_run_side_by_side_and_a_failing_one_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, 'grep -q broken "$2" && exit 1\necho "code_0 = 7"\n'))
+    good = simulate.side_by_side([lambda: simulate.run_deck("title\n", tmp_path, "first", tmp_path),
+                                  lambda: simulate.run_deck("title\n", tmp_path, "second", tmp_path)])
+    assert good == [{"code_0": 7}, {"code_0": 7}]
+    with pytest.raises(simulate.SimulationError, match="broken"):
+        simulate.side_by_side([lambda: simulate.run_deck("title\n", tmp_path, "third", tmp_path),
+                               lambda: simulate.run_deck("broken\n", tmp_path, "broken", tmp_path)])
+
+
+def test_deck_whose_figure_is_not_printed_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, 'echo "code_0 = 7"\n'))
+    column = simulate.Column("h.spice", "n.spice", tmp_path, cinj_f=2.6e-15)
+    with pytest.raises(simulate.SimulationError, match="code_1"):
+        simulate.side_by_side([lambda: column.read(8, [1474.0, 1526.0])])
+
+
+def test_slots_hold_the_count_and_serve_priority_first():
+    import threading
+    import time
+    slots = simulate.Slots(1)
+    order, running, most = [], [0], [0]
+    lock = threading.Lock()
+
+    def deck(name, priority):
+        slots.acquire(priority)
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        order.append(name)
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        slots.release()
+
+    slots.acquire(simulate.TERM_PRIORITY)
+    threads = [threading.Thread(target=deck, args=("term", simulate.TERM_PRIORITY))]
+    threads[0].start()
+    time.sleep(0.05)
+    threads.append(threading.Thread(target=deck, args=("column", simulate.COLUMN_PRIORITY)))
+    threads[1].start()
+    time.sleep(0.05)
+    slots.release()
+    for thread in threads:
+        thread.join()
+    assert order == ["column", "term"]
+    assert most[0] == 1
+    with pytest.raises(simulate.SimulationError):
+        simulate.Slots(0)

@@ -271,3 +271,32 @@ def test_pair_falling_every_time_raises():
     with pytest.raises(PolarityError, match="fall"):
         search_trim(read, CINJ_F)
     assert calls == [8] * tester.FALLING_READS
+
+
+# ---------------------------------------------------------------- repeated readings side by side
+def test_runner_takes_the_repeated_readings_of_one_trial():
+    batches = []
+
+    def runner(calls):
+        batches.append(len(calls))
+        return [call() for call in reversed(calls)][::-1]
+    readings = iter([[14, 15], [15, 15], [15, 15]] + [[13, 14]] * 9)
+    result = search_trim(lambda trim, charges: next(readings), CINJ_F, runner)
+    assert batches[0] == tester.NEAR_READS - 1
+    assert result.trials[0].verdict == "raise"
+    assert result.trials[1].trim == 12
+
+
+def test_runner_gives_the_same_trim_as_readings_in_turn():
+    def threaded(calls):
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(len(calls)) as pool:
+            return list(pool.map(lambda call: call(), calls))
+    for gain in (0.85, 0.97, 1.0, 1.12):
+        assert search_trim(column(gain), CINJ_F, threaded) == search_trim(column(gain), CINJ_F)
+
+
+def test_runner_that_drops_a_reading_fails():
+    readings = iter([[14, 15]] * 3)
+    with pytest.raises(tester.TesterError, match="repeated readings"):
+        search_trim(lambda trim, charges: next(readings), CINJ_F, lambda calls: [calls[0]()])
