@@ -12,7 +12,7 @@ TIMING  := $(BUILD)/row_timing.sp
 LAYOUT  := $(BUILD)/layout/comparator_core.gds
 comma   := ,
 
-.PHONY: all timing cosim layout layout-png logic flow demo test pytest signoff sweep model-runs linearity yield edges tables crossings doc clean
+.PHONY: all timing cosim layout layout-png logic flow demo test pytest signoff sweep model-runs linearity yield edges cf-doubled tables crossings doc clean
 
 all: timing cosim layout
 
@@ -60,8 +60,17 @@ demo: timing cosim layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the two small ones would
+# otherwise hold the cores nearly idle ahead of the column's run. Each
+# writes its own folder under build/signoff/.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: timing cosim layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	signoff run signoff/$*.toml
 
 test: timing cosim layout pytest signoff
 
@@ -115,6 +124,21 @@ yield: model-runs
 
 edges: model-runs
 	$(PYTHON) benches/model_records.py edges $(MODEL_RUN) doc/model/edges
+
+# The planted fault of tests/faults/cf_doubled.patch against the model. The
+# patch goes into a copy of the project, whose model bench runs at each
+# corner. Where the tester refuses the patched column the bench fails after
+# it has written the model's terms, so its status is not fatal here.
+FAULT_COPY := $(BUILD)/cf_doubled
+
+cf-doubled: model-runs
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	tar -c --exclude=./$(BUILD) --exclude=./.git . | tar -x -C $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -p1 --quiet < tests/faults/cf_doubled.patch
+	$(MAKE) -C $(FAULT_COPY) timing cosim layout > $(FAULT_COPY).log 2>&1
+	-cd $(FAULT_COPY) && signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j $(JOBS) \
+	  --out $(BUILD)/model >> ../cf_doubled.log 2>&1
+	$(PYTHON) benches/model_records.py cf-doubled $(MODEL_RUN) doc/model/cf_doubled.txt --patched $(FAULT_COPY)/$(BUILD)/model
 
 # ----------------------------------------------------------------- generated tables
 tables:

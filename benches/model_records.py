@@ -42,6 +42,35 @@ def load_runs(folder):
     return runs
 
 
+def load_terms(folder):
+    """Parameters of each corner from the terms that the model bench writes
+    before the column's search, so a run that the tester refused counts too."""
+    runs = {}
+    for path in sorted(Path(folder).rglob("model_terms.json")):
+        record = json.loads(path.read_text())
+        parameters = model.parameters_from_dict(record["parameters"])
+        if parameters.corner in runs:
+            raise RecordError(f"{folder} holds two runs at {parameters.corner}")
+        runs[parameters.corner] = (parameters, path.parent)
+    missing = [corner for corner in CORNERS if corner not in runs]
+    if missing:
+        raise RecordError(f"{folder} holds no model terms at " + ", ".join(missing))
+    return runs
+
+
+def bench_outcome(folder):
+    """The column's first transition that the bench printed, or the last line
+    of its log where it stopped."""
+    path = Path(folder) / "command.log"
+    lines = path.read_text().splitlines() if path.exists() else []
+    for line in lines:
+        match = re.fullmatch(r"first_transition_e = (\S+)", line.strip())
+        if match:
+            return f"column's first transition {float(match[1]):.1f} e-"
+    stop = next((line.strip() for line in reversed(lines) if line.strip()), "no log")
+    return f"bench stopped: {stop}"
+
+
 def sweep_record(text):
     """Trim and transitions 1 to 15 of a 10 e- sweep table."""
     trim = SWEEP_TRIM.search(text)
@@ -137,6 +166,33 @@ def array_yield(runs, folder):
     return lines
 
 
+# ----------------------------------------------------------------- a planted fault against the model
+def predicted(parameters):
+    """The nominal model column trimmed by the tester's procedure: trim, split,
+    gain, first transition, and the tester's refusal if any."""
+    trimmed = model.trim_column(parameters.column(), parameters.cinj_ff * 1e-15)
+    return trimmed.trim, trimmed.split, trimmed.gain, trimmed.places[0], trimmed.rejected
+
+
+def fault_record(runs, folder, patched, patched_folder, patch):
+    lines = heading("cf-doubled", folder)
+    lines += [f"# {patch} applied to a copy of the project, model bench run there: {patched_folder}",
+              "# the model's nominal column at each corner, trimmed by the tester's procedure on the model",
+              "",
+              f"{'corner':<10} {'design':<10} {'step_mv':>8} {'trim':>4} {'split':>5} {'gain_e_per_lsb':>14} "
+              f"{'first_e':>8}"]
+    notes = []
+    for corner in CORNERS:
+        for label, parameters in (("as drawn", runs[corner][0]), ("patched", patched[corner][0])):
+            trim, split, gain, first, rejected = predicted(parameters)
+            step, _ = model.front_transfer(parameters.low, parameters.high)
+            lines.append(f"{corner:<10} {label:<10} {step:8.2f} {trim:>4} {int(split):>5} {gain:14.2f} {first:8.1f}")
+            if rejected:
+                notes.append(f"# {corner}, {label}: the tester refuses the model column ({rejected})")
+        notes.append(f"# {corner}, patched: {bench_outcome(patched[corner][1])}")
+    return lines + [""] + notes
+
+
 def worst_columns(runs, folder):
     """The drawn column with the worst |DNL| at each corner, as `code charge_e` lines."""
     records = {}
@@ -156,13 +212,25 @@ def worst_columns(runs, folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=("linearity", "yield", "edges"))
+    parser.add_argument("kind", choices=("linearity", "yield", "edges", "cf-doubled"))
     parser.add_argument("runs", help="folder that holds the model bench's runs")
     parser.add_argument("output")
+    parser.add_argument("--patched", help="cf-doubled: folder of the model bench's runs on the patched copy")
+    parser.add_argument("--patch", default="tests/faults/cf_doubled.patch")
     arguments = parser.parse_args()
     runs = load_runs(arguments.runs)
     folder = Path(arguments.runs).resolve()
     shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    if arguments.kind == "cf-doubled":
+        if not arguments.patched:
+            parser.error("cf-doubled needs --patched")
+        patched = Path(arguments.patched).resolve()
+        lines = fault_record(runs, shown, load_terms(patched),
+                             patched.relative_to(ROOT) if patched.is_relative_to(ROOT) else patched, arguments.patch)
+        output = Path(arguments.output)
+        output.write_text("\n".join(lines) + "\n")
+        print("\n".join(lines))
+        return 0
     if arguments.kind == "edges":
         output = Path(arguments.output)
         output.mkdir(parents=True, exist_ok=True)

@@ -23,39 +23,6 @@ from dulsar import tester, transfer  # noqa: E402
 CENTRES_E = [transfer.LSB_E * (code + 0.5) for code in range(transfer.CODES)]
 WINDOW_E = 30.0
 
-# The centres and windows are converted in rising order in PARTS runs side
-# by side. A run after the first starts with a lead row at the charge before
-# its own, whose code is not used, so every reading follows the same charge
-# as it would in one run.
-PARTS = 3
-
-
-def split(charges, parts):
-    """Consecutive groups of nearly equal size, each with its lead charge (none for the first)."""
-    if parts < 1:
-        raise simulate.SimulationError(f"{parts} parts")
-    size = -(-len(charges) // parts)
-    groups = [charges[index:index + size] for index in range(0, len(charges), size)]
-    return [([groups[index - 1][-1]] if index else [], group) for index, group in enumerate(groups)]
-
-
-def convert_parts(column, trim, charges, held_e, parts=PARTS):
-    """Codes of the charges and VSH in hold for held_e, from the parts' runs side by side."""
-    pieces = split(charges, parts)
-    calls = [lambda lead=lead, group=group: column.convert(trim, lead + group,
-                                                           held_e=[charge for charge in held_e if charge in group])
-             for lead, group in pieces]
-    codes, held = [], {}
-    for (lead, group), (part_codes, part_held) in zip(pieces, simulate.side_by_side(calls)):
-        if len(part_codes) != len(lead) + len(group):
-            raise simulate.SimulationError(f"{len(part_codes)} codes for {len(lead) + len(group)} charges")
-        codes += part_codes[len(lead):]
-        held.update(part_held)
-    missing = [charge for charge in held_e if charge not in held]
-    if missing:
-        raise simulate.SimulationError(f"VSH in hold not read at {missing} e-")
-    return codes, held
-
 
 def main():
     header = os.environ["SIGNOFF_HEADER"]
@@ -79,10 +46,12 @@ def main():
     print(f"trim_chosen = {result.trim}")
     print(f"trim_split = {int(result.split)}")
 
-    # ------------------------------------------------------------- centres and windows
+    # ------------------------------------------------------------- centres and windows, one run
+    # One run, because parts side by side would each add their own settling
+    # rows and change the front end's history before VSH is read in hold.
     window = transfer.window_charges(WINDOW_E)
     charges = sorted(CENTRES_E + window)
-    codes, held = convert_parts(column, result.trim, charges, (CENTRES_E[0], CENTRES_E[-1]))
+    codes, held = column.convert(result.trim, charges, held_e=(CENTRES_E[0], CENTRES_E[-1]))
     by_charge = dict(zip(charges, codes))
 
     codes_wrong = sum(by_charge[charge] != code for code, charge in enumerate(CENTRES_E))
