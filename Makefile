@@ -60,9 +60,9 @@ demo: timing cosim layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, because the two small ones would
-# otherwise hold the cores nearly idle ahead of the column's run. Each
-# writes its own folder under build/signoff/.
+# The configurations run side by side, so the two small ones (about half a
+# minute each, mostly on one core) take no time ahead of the column's run.
+# Each writes its own folder under build/signoff/.
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 .PHONY: $(SIGNOFF_RUNS)
 

@@ -524,18 +524,21 @@ def spreads_interval(spreads: Spreads, samples: int, confidence: float = 0.9) ->
 
 def gain_sigma_interval(parameters: Parameters, spreads: Spreads, samples: int, count: int, seed: int,
                         confidence: float = 0.9) -> tuple[float, float]:
-    """Gain spread after trim, in %, with every sampled sigma at the low and then
-    the high end of its interval at 1 - (1 - c) / SPREAD_TERMS, so that all of
-    them lie inside their intervals together with at least the confidence c.
+    """Range of the gain spread after trim, in %, while every sampled sigma lies
+    inside its interval at 1 - (1 - c) / SPREAD_TERMS, so that all of them lie
+    inside together with at least the confidence c.
 
-    The spread rises with the sigmas of the zero, Cinj and front-end step, which
-    set it. The others move it by no more than the drawn columns' own sampling
-    error, so the two ends bound it at c to within that error.
+    The range is taken over three points of that box: every sigma at its low
+    end, as sampled, and at its high end. The spread rises with the sigmas of
+    the zero, Cinj and front-end step, which set its upper end. Its lower end
+    is held up by the trim's step and the reading noise, which no sample
+    moves, so there the spread varies by no more than the drawn columns' own
+    sampling error.
     """
     each = 1 - (1 - confidence) / SPREAD_TERMS
     low, high = spreads_interval(spreads, samples, each)
-    return (gain_sigma_pct(trimmed_population(parameters, low, count, seed)),
-            gain_sigma_pct(trimmed_population(parameters, high, count, seed)))
+    values = [gain_sigma_pct(trimmed_population(parameters, item, count, seed)) for item in (low, spreads, high)]
+    return min(values), max(values)
 
 
 # ---------------------------------------------------------------- records

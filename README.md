@@ -116,4 +116,7 @@ corner, and `make crossings` runs each block's shortest bench beyond the
 three corners. Both write their tables into `doc/`. `make logic` runs the
 logic's testbench and reset test, `make flow` its OpenROAD run, and
 `make linearity` and `make yield` write the model's records into
-`doc/model/`.
+`doc/model/`. `make cf-doubled` runs the model bench on a copy of the
+project with the doubled-Cf fault planted and records how the model's gain
+and first transition move. The command benches run up to three of their
+own decks side by side, and `DULSAR_DECKS` sets that number.
