@@ -107,8 +107,8 @@ doc:
 	$(PYTHON) doc/plots.py $(RUN)
 
 # ----------------------------------------------------------------- model records, outside CI
-# One run of the model bench at each corner (about 15 minutes of one thread
-# each) leaves its parameters in MODEL_RUN; both records are made from it.
+# One run of the model bench at each corner (13 to 17 minutes of CPU each)
+# leaves its parameters in MODEL_RUN; the records are made from it.
 # A finished run is used again, so delete MODEL_RUN after a design change.
 MODEL_RUN := $(BUILD)/model
 

@@ -17,9 +17,9 @@ from dulsar import model, tester, transfer  # noqa: E402
 
 # ----------------------------------------------------------------- settings
 # Six mismatch samples of the front end, ladder and comparator take about
-# 3 of the bench's 11 minutes of one thread at slow_cold, the transistor
-# column about 7. CI runs this beside the trimmed bench, so the samples stay
-# few, and each sigma is printed with its interval.
+# 4 of the bench's 13.5 minutes of CPU at slow_cold, and run beside the
+# tester's search on the column. The samples stay few, so each sigma is
+# printed with its interval.
 SAMPLES = 6
 FIRST_SEED = 101
 COLUMNS = 1000

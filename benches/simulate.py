@@ -223,7 +223,10 @@ def expand(text, root):
     return ROOT_INCLUDE.sub(inline, text).replace("$ROOT", str(root))
 
 
-def run_deck(text, folder, name, root=None, timeout=1800, priority=TERM_PRIORITY):
+def run_deck(text, folder, name, root=None, timeout=None, priority=TERM_PRIORITY):
+    """Runs one deck and returns its figures. A deck has no time limit of its
+    own, because a run of the whole column took over 30 min of wall time on a
+    loaded machine; the bench's minutes in the configuration bound it."""
     folder = Path(folder)
     text = expand(text, Path(root or Path(__file__).resolve().parent.parent))
     folder.mkdir(parents=True, exist_ok=True)

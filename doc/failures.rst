@@ -913,6 +913,45 @@ Fix: the patch was made again against the new line and checked on a copy,
 where the front end's step fell to 10.8 to 11.9 mV and its row failed at
 every corner.
 
+7.4 Trimmed bench in parts, and a longer time step
+--------------------------------------------------
+
+Two ways of shortening the command benches were tried and dropped. The
+trimmed bench's 46 centre and window charges, converted in three runs side
+by side, each after a lead row at the charge before its own, took 849 s of
+CPU at typical against 523 s for one run, on a machine loaded by other
+work, and moved vsh_step_mv from 23.0755 to 23.0768 mV and the gain from
+101.370 to 101.364 e-/LSB (trimmed bench, typical, schematic column with
+the extracted core). A maximum time step of 5 ns in place of 2 ns in a
+test-charge pair's run at typical saved 14 % of its CPU, and 10 ns saved
+none while it moved VSH in hold by 0.1 mV.
+
+Cause: every run of the column pays its own settling rows and about 8 s of
+netlist expansion, and each part reads VSH after another history of rows.
+The step of a column run is set by the clock edges and the comparator's
+decisions more than by its maximum.
+
+Fix: the centres and windows stay in one run and the time step stays at
+2 ns. The model bench's searches of transitions 1 and 15 are the only
+column runs split in two, because that bench starts late in a sign-off run.
+
+7.5 Trimmed bench timed out beside other work
+---------------------------------------------
+
+A whole ``make signoff`` run, beside four to six long simulations of other
+work (load 12 to 17 on the 8 cores), failed the trimmed bench at typical
+and slow_cold: the run of its 46 centre and window charges stopped after
+1800 s of wall time, in which it had about 40 % of a core, because about
+fifteen processes shared the cores. Alone it takes about 400 s.
+
+Cause: every deck of a command bench carried a time limit of 1800 s of
+wall time, which a single long deck reaches when the cores are shared, and
+the decks run side by side inside the model bench add to that sharing.
+
+Fix: a deck has no time limit of its own, and the bench's minutes in
+``signoff/dulsar.toml`` (60) bound the whole bench. No whole run has been
+made since.
+
 8 Logic
 =======
 
