@@ -30,16 +30,16 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     column = simulate.Column(header, netlist, folder)
 
-    # ------------------------------------------------------------- injection capacitance
-    cinj = tester.check_cinj(column.measure_cinj())
+    # ------------------------------------------------------------- injection capacitance and DAC step at every trim
+    ladder_text = simulate.bench_deck(ROOT, "ladder", header, netlist)
+    cinj, ladder = simulate.side_by_side([column.measure_cinj,
+                                          lambda: simulate.run_deck(ladder_text, folder, "ladder", ROOT)])
+    cinj = tester.check_cinj(cinj)
     print(f"cinj_ff = {cinj * 1e15:.4f}")
-
-    # ------------------------------------------------------------- DAC step at every trim
-    ladder = simulate.run_deck(simulate.bench_deck(ROOT, "ladder", header, netlist), folder, "ladder", ROOT)
     lsb_mv = simulate.require(ladder, *(f"lsb_mv_trim{trim}" for trim in tester.TRIM_CODES))
 
     # ------------------------------------------------------------- search
-    result = tester.search_trim(column.read, cinj)
+    result = tester.search_trim(column.read, cinj, simulate.side_by_side)
     for trial in result.trials:
         print(f"trial at trim {trial.trim}: codes {list(trial.codes)}, {trial.verdict}")
     print(result.note)
@@ -47,6 +47,8 @@ def main():
     print(f"trim_split = {int(result.split)}")
 
     # ------------------------------------------------------------- centres and windows, one run
+    # One run, because parts side by side would each add their own settling
+    # rows and change the front end's history before VSH is read in hold.
     window = transfer.window_charges(WINDOW_E)
     charges = sorted(CENTRES_E + window)
     codes, held = column.convert(result.trim, charges, held_e=(CENTRES_E[0], CENTRES_E[-1]))
