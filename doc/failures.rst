@@ -1086,6 +1086,75 @@ fast_hot with an input coupling of 0.619. The rest of the loss against the
 first column layout went with the diodes' gates, which had coupled each
 stage-1 output onto the input that moves with it.
 
+6.18 Wiring and resolve aims missed after the tail fingers
+-----------------------------------------------------------
+
+Drawing each tail row as one six-finger device cut the wiring from 202.4 to
+197.4 fF, and an empty track between each stage-1 output and every net but
+the supplies left 197.9 fF. The resolve bench at slow_cold gave 25.96 ns, so
+the aims of 167 fF and about 24.2 ns are both still missed. The other
+changes tried on the way are listed below, each against the layout it was
+made on (``signoff run signoff/comparator.toml`` or ``signoff extract``,
+extracted layout, fast_hot gain where it was simulated).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Wiring, fF
+     - Gain at fast_hot
+     - Outcome
+   * - kickback top plates leaving upwards (tails as units)
+     - 204.6
+     - not run
+     - out2_n 2.0 fF more
+   * - stage-2 clamps at the right end of their row (tails as units)
+     - 205.3
+     - not run
+     - gate2 no lower, VDD 2.9 fF more
+   * - both tail rows' stripes in the channel between them
+     - 198.1
+     - 40.441
+     - tails 2.0 fF less, BCMP 1.9 fF more
+   * - empty track around the stage-1 outputs from every net
+     - 197.6
+     - 40.454
+     - twin coupling of out1 from 2.2 to 3.1 fF, resolve 26.1 ns
+   * - load ends ordered supply, output, supply, output
+     - 198.4
+     - 40.454
+     - twin coupling of out1 0.3 fF less, out1_n no lower
+
+Cause: the tracks hold a small part of each stage output. The extraction
+gives out1_p about 6 fF to the substrate. By the layer areas and perimeters
+that Magic reports, its metal 2 track holds under 2 fF of that, and the
+storage capacitor's bottom plate and the device stripes most of the rest.
+A further 4.9 fF is fringe to gate2_p across the storage capacitor. The
+tail fingers cut nets that hardly set the resolve time (tail1, tail2,
+BCMP). Removing all of out1's wiring is worth about 4 ns (note 6.12), so the
+1.8 ns still needed is out of reach of the track order.
+
+Fix: none yet. The layout keeps the six-finger tails and the stage-1 track
+rule. About 10 um of each stage-1 output track runs from the load ends past
+the stage-2 strip to the stage, and a stage-1 strip of shorter segments that
+ends beside its own stage is the remedy left.
+
+6.19 Gain lost to the ground between stage-2 twins
+--------------------------------------------------
+
+Packing the ground onto the track between the two nets of each overlapping
+differential pair cut the twin coupling of out2 from 3.2 to 2.9 fF, but the
+gain at fast_hot fell to 40.229 (core_gain, extracted layout). Applied over
+the stage-2 storage pair alone, it gave 40.4415, under the 40.4425 of the
+layout of note 6.17.
+
+Cause: the ground moved in the channel of the stage-2 drains as well, where
+out2_p took the lowest track, next to the stage-2 row, and the coupling into
+the stage-2 inputs fell from 0.760 to 0.756.
+
+Fix: the ground is packed as before. Only the stage-1 outputs keep an
+empty track from every net but the supplies.
+
 7 Benches
 =========
 

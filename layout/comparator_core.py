@@ -4,10 +4,6 @@
 # ============================================================================
 """Draws blocks/comparator_core.sp into build/layout/comparator_core.gds.
 
-Devices come from the kit's generators in Magic; rows of them stand up the
-column from the tails to the latch, with metal 2 channels between rows and
-metal 3 straps between channels, the loads as two strips along the left edge.
-
     python3 layout/comparator_core.py [--out build/layout]
 """
 import argparse
@@ -53,6 +49,7 @@ CAP_CLEAR = 1.95          # capm.11 keeps unrelated metal 3 1.34 um from a MIM,
 CAP_SIDE = 1.50           # here from the bottom plate's outer edges to a strap's centre
 RES_PITCH = 1.00
 RES_SEGMENTS = 2          # a load in two segments, A B B A
+QUIET = {"out1_p", "out1_n"}      # an empty track from every net but the supplies
 
 
 def snap(value):
@@ -123,8 +120,9 @@ def read_netlist(path):
 
 
 # ----------------------------------------------------------------- device cells from Magic
-def cell_name(model, w, l, flipped=False):
-    return f"{model}_w{w:.3f}_l{l:.3f}".replace(".", "p") + ("_flipped" if flipped else "")
+def cell_name(model, w, l, flipped=False, fingers=1):
+    name = f"{model}_w{w:.3f}_l{l:.3f}".replace(".", "p") + (f"_nf{fingers}" if fingers > 1 else "")
+    return name + ("_flipped" if flipped else "")
 
 
 def generate(requests, folder):
@@ -168,6 +166,8 @@ class Item:
     flipped: bool = False   # mos: gate contact on top; cap: top plate leaves downwards
     mirrored: bool = False  # reflected about its own vertical axis
     down: bool = False      # cap: bottom plate leaves downwards
+    fingers: int = 1
+    stripes: tuple = ()     # several fingers: the net of each source or drain stripe
 
 
 @dataclass
@@ -247,15 +247,16 @@ class Core:
         pool = {number: [f"Xtail{number}_{k}" for k in range(6, 0, -1)] for number in "12"}
 
         def tails(order, flipped):
-            row = [mos(pool[number].pop(), flipped=flipped) for number in order if number in "12"]
-            for at in (at for at, number in enumerate(order) if number in "DT"):
-                row.insert(at, self.dummy(row[at - 1]) if order[at] == "D" else tap("ptap", flipped))
-            return row
+            # six fingers in one diffusion, each drain shared by two fingers of one tail
+            item = [mos(pool[number].pop(), flipped=flipped) for number in order][0]
+            item.fingers, item.stripes = 6, tuple("VSS" if k % 2 else f"tail{order[min(k, 5)]}" for k in range(7))
+            row = [self.dummy(item), item, tap("ptap", flipped)]
+            return row if flipped else row[::-1]
 
-        # both tails on one centroid, D 1 2 1 2 1 2 T over T 2 1 2 1 2 1 D, under the signal
+        # both tails on one centroid, D 1 2 2 1 1 2 T over T 2 1 1 2 2 1 D, under the signal
         # path, so that each stage's outputs share a channel with its storage pair. Rows beside
         # the strips are centred, or packed away from them for straps past their capacitors.
-        rows = [("middle", tails("D121212T", True)), ("middle", tails("T212121D", False)),
+        rows = [("middle", tails("122112", True)), ("middle", tails("211221", False)),
             ("middle", [tap("ntap"), mos("Xclamp1_p"), mos("Xclamp1_n"),
                         cap("Xinput_cap_p", bottom_down=False), cap("Xinput_cap_n", True, bottom_down=False)]),
             ("middle", stage(1) + [mos("Xinput_switch_p", flipped=True), mos("Xinput_switch_n", flipped=True),
@@ -289,8 +290,8 @@ class Core:
         for item in (item for _, row in rows for item in row):
             sizes = f"w {item.w:.3f} l {item.l:.3f}"
             if item.kind == "mos":
-                requests[cell_name(item.model, item.w, item.l, item.flipped)] = \
-                    (item.model, sizes + " nf 1 guard 0 " + ("topc 1 botc 0" if item.flipped else "topc 0 botc 1"))
+                requests[cell_name(item.model, item.w, item.l, item.flipped, item.fingers)] = (item.model, sizes
+                    + f" nf {item.fingers} guard 0 " + ("topc 1 botc 0" if item.flipped else "topc 0 botc 1"))
             elif item.kind == "cap":
                 requests[cell_name(item.model, item.w, item.l)] = (item.model, sizes)
         for name in resistors:
@@ -305,7 +306,7 @@ class Core:
         """x0, x1, y0, y1 of what neighbours must clear, in the item's own frame."""
         if item.kind in ("ptap", "ntap"):
             return -0.33, 0.33, -0.635, 0.635
-        cell = self.cells[cell_name(item.model, item.w, item.l, item.flipped and item.kind == "mos")]
+        cell = self.cells[cell_name(item.model, item.w, item.l, item.flipped and item.kind == "mos", item.fingers)]
         if item.kind == "cap":
             (x0, y0), (x1, y1) = max(boxes(cell, MET3), key=lambda box: box[1][0] - box[0][0])
             return x0, x1, y0 - CAP_CLEAR, y1 + CAP_CLEAR
@@ -364,32 +365,32 @@ class Core:
         pins.append(Pin(item.nets[0], x, -0.385 if item.flipped else 0.385, not item.flipped))
 
     def draw_mos(self, cell, item, x, sign, pins):
-        device = self.cells[cell_name(item.model, item.w, item.l, item.flipped)]
+        device = self.cells[cell_name(item.model, item.w, item.l, item.flipped, item.fingers)]
         cell.add(gdstk.Reference(device, (snap(x), 0), rotation=pi if sign < 0 else 0, x_reflection=sign < 0))
         diff = boxes(device, DIFF)[0]
         metal = sorted(boxes(device, MET1), key=lambda box: box[0][0])
         gate = [box for box in metal if box[1][1] < diff[0][1] + 1e-6 or box[0][1] > diff[1][1] - 1e-6]
         stripes = [box for box in metal if box not in gate]
-        if len(gate) != 1 or len(stripes) != 2:
-            raise SystemExit(f"{device.name}: expected two stripes and one gate pad on metal 1")
         drain, gate_net, source = item.nets
-        for box, net in zip(stripes, (drain, source)):
+        nets = item.stripes or (drain, source)
+        if len(gate) != len(nets) - 1 or len(stripes) != len(nets):
+            raise SystemExit(f"{device.name}: expected {len(nets)} stripes and a gate pad between each two")
+        for box, net in zip(stripes, nets):
             centre = x + sign * (box[0][0] + box[1][0]) / 2
             pins.append(Pin(net, centre, box[0][1] if item.flipped else box[1][1], not item.flipped))
         box = gate[0]
-        if gate_net == drain:  # a diode's gate joins its drain in the row, out of the gate channel
+        if gate_net == drain and len(gate) == 1:  # a diode's gate joins its drain in the row, out of the gate channel
             (d0, dy0), (d1, dy1) = stripes[0]
             xs = (d0, box[0][0]) if d1 < box[0][0] else (box[1][0], d1)
             ys = (dy1, box[1][1]) if item.flipped else (box[0][1], dy0)
             rect(cell, MET1, x + sign * xs[0], ys[0], x + sign * xs[1], ys[1])
             return
-        pins.append(Pin(gate_net, x + sign * (box[0][0] + box[1][0]) / 2,
-                        box[1][1] if item.flipped else box[0][1], item.flipped))
+        pins += [Pin(gate_net, x + sign * (box[0][0] + box[1][0]) / 2, box[1][1] if item.flipped else box[0][1],
+                     item.flipped) for box in gate]
 
     def draw_cap(self, cell, item, x, sign, pins):
-        """The top plate rises on metal 4 to a via 3 landing 1.6 um beyond the
-        bottom plate (capm.11). The bottom plate leaves on its own metal 3 from
-        the side where it reaches beyond the MIM, which faces the pair's twin."""
+        """The top plate rises on metal 4 to a via 3 landing 1.6 um beyond the bottom plate
+        (capm.11). The bottom plate leaves on metal 3 from its wider side, facing the twin."""
         device = self.cells[cell_name(item.model, item.w, item.l)]
         cell.add(gdstk.Reference(device, (snap(x), 0), rotation=pi if sign < 0 else 0, x_reflection=sign < 0))
         (px0, py0), (px1, py1) = max(boxes(device, MET3), key=lambda box: box[1][0] - box[0][0])
@@ -407,9 +408,8 @@ class Core:
 
     # ------------------------------------------------------------- resistors
     def strip(self, first, second, x, ends_up, channel):
-        """Two loads as A B B A segments along the column, both ends of each
-        chain on one side. Returns the end pins, their y from the strip's foot,
-        and a function that draws the strip with its foot at a given y."""
+        """Two loads as A B B A segments, ends on one side: the end pins, their y
+        from the strip's foot, and a function that draws the strip at a foot y."""
         segment = self.cells[cell_name("res_high_po_0p35", 0.35, self.devices[first].params["l"] / RES_SEGMENTS)]
         pads = sorted(boxes(segment, MET1), key=lambda box: box[0][1])
         offset = -pads[0][0][1]
@@ -434,9 +434,8 @@ class Core:
 
     # ------------------------------------------------------------- straps and tracks
     def place_straps(self, rows):
-        """Metal 3 straps join each net's channels, one stretch between two of
-        its channels at a time, where the stretch adds the least track length
-        and clears capacitors and other straps."""
+        """Metal 3 straps join each net's channels a stretch at a time, where the
+        stretch adds the least track and clears capacitors and other straps."""
         channels, spans = {}, {}
         for pin in self.pins:
             channels.setdefault(pin.net, set()).add(pin.channel)
@@ -504,8 +503,7 @@ class Core:
 
     @staticmethod
     def lower_nets(pins, number):
-        """For each net in a channel, the nets whose rising stubs meet its own
-        falling stubs, and so must take lower tracks."""
+        """For each net in a channel, the nets that must go lower, their rising stubs meeting its falling ones."""
         stubs = [pin for pin in pins if pin.channel == number and not pin.metal3]
         lower = {pin.net: set() for pin in pins if pin.channel == number}
         for rising in (pin for pin in stubs if pin.up):
@@ -526,7 +524,8 @@ class Core:
         Where a stub rising from the row below meets one coming down from the
         row above, the rising net takes the lower track, and nets with more
         stubs from above go high. A net and its mirror image share a track, or
-        take two neighbouring ones where they overlap."""
+        keep one free track between them where they overlap, as the stage-1
+        outputs do from every net but the supplies."""
         self.spans = [{} for _ in range(count)]
         ends = [(pin.net, pin.x, pin.channel) for pin in self.pins]
         for net, x, channel in ends + [(net, x, end) for net, x, *pair in self.straps for end in pair]:
@@ -545,6 +544,10 @@ class Core:
             def clear(net, used):
                 return all(spans[net][1] + TRACK_GAP <= a or b + TRACK_GAP <= spans[net][0] for a, b in used)
 
+            def beside(net):
+                return [spans[other] for other, at in placed.items() if at == track - 1
+                        and (other == mirror_name(net) or QUIET & {net, other} and not {"VDD", "VSS"} & {net, other})]
+
             while len(placed) < len(spans):
                 used = [spans[net] for net in reserved]
                 placed.update((net, track) for net in reserved)
@@ -553,15 +556,13 @@ class Core:
                                 and all(placed.get(other, track) < track for other in lower.get(net, ()))),
                                key=lambda net: (balance[net] > 0, balance[net] >= 0, spans[net][0], net))
                 for net in ready:
-                    # a differential net keeps a track away from its twin
-                    beside = [spans[twin] for twin in [mirror_name(net)] if placed.get(twin) == track - 1]
-                    if net in placed or net in reserved or not clear(net, used + beside):
+                    if net in placed or net in reserved or not clear(net, used + beside(net)):
                         continue
                     placed[net] = track
                     used.append(spans[net])
                     twin = mirror_name(net)
                     if twin in ready and twin not in placed and abs(spans[twin][0] + spans[net][1] - 2 * CENTRE) < 0.01:
-                        if clear(twin, used):
+                        if clear(twin, used + beside(twin)):
                             placed[twin] = track
                             used.append(spans[twin])
                         else:
@@ -598,8 +599,7 @@ class Core:
         self.join(landings, via2, 2 * VIA2_SIZE, STRAP + 0.3, MET3, STRAP)
 
     def join(self, groups, via, pitch, spacing, layer, size):
-        """Vias of one net on one track: pads closer than the metal spacing
-        are joined, and where the cuts would crowd only one is cut."""
+        """Vias of one net on one track, pads joined where closer than the spacing, crowded cuts left out."""
         for (net, y), xs in groups.items():
             last = None
             for x in sorted(set(snap(x) for x in xs)):
