@@ -24,7 +24,9 @@ $(TIMING): rtl/row_timing.svh benches/row_timing.py
 
 # ----------------------------------------------------------------- logic for d_cosim
 # vlnggen names its library after the first .v file it sees, so with .sv
-# sources it writes ".so"; the copy gives it a proper name.
+# sources it writes ".so"; the copy gives it a proper name. The copy is
+# renamed into place, because ngspice runs that have the old library mapped
+# crash when it is overwritten.
 cosim: $(COSIM)
 
 $(COSIM): $(RTL) rtl/row_timing.svh
@@ -32,7 +34,7 @@ $(COSIM): $(RTL) rtl/row_timing.svh
 	cd $(BUILD)/cosim && ngspice vlnggen +incdir+../../rtl $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
 	  || { tail -20 vlnggen.log; exit 1; }
 	test -f $(BUILD)/cosim/.so || { tail -20 $(BUILD)/cosim/vlnggen.log; exit 1; }
-	cp $(BUILD)/cosim/.so $@
+	cp $(BUILD)/cosim/.so $@.new && mv $@.new $@
 
 # ----------------------------------------------------------------- drawn comparator core
 layout: $(LAYOUT)

@@ -381,6 +381,18 @@ Cause: ngspice read no .spiceinit, so the kit's compatibility setting
 Fix: runs made by hand copy the kit's spinit beside the deck as .spiceinit,
 as the sign-off command does.
 
+4.12 Running column decks stopped by a rebuilt logic library
+------------------------------------------------------------
+
+Three runs of ``make sweep``'s bench stopped at once with ngspice exiting on
+a segmentation fault (exit -11) in the middle of a column run.
+
+Cause: ``make cosim`` rebuilt ``build/sar_cosim.so`` while the runs had it
+mapped, and the copy overwrote the file in place.
+
+Fix: the new library is copied beside the old one and renamed over it, so
+a running deck keeps the file that it loaded.
+
 5 Front end
 ===========
 
