@@ -79,11 +79,11 @@ sky130hd. Four planted faults are caught: the stage-1 clamps held on
 the search (logic testbench) and a dropped via on a storage capacitor
 (LVS).
 
-What is not met stands in `signoff/pending`, which CI prints: the
-specification's requirement that the residual offset come from switch
-injection alone (the drawn latch's offset over the gain dominates it), and
-the pixel's reset-loop phase margin at one crossing beyond the three corners
-(ss, -40 C, 1.98 V).
+What is not met stands in `signoff/pending`, which CI prints: two aims of
+the comparator core's 35 um drawing after three passes, its wiring
+capacitance (197.9 fF against half of the one-row drawing's 335 fF) and its
+extracted decision time against the schematic's (25.96 ns against 18.6 ns at
+slow_cold, aimed within 30 %, while the specification's 50 ns is met).
 
 ## Tools
 
