@@ -124,9 +124,15 @@ def run(work):
         raise FlowError("FLOW_HOME is not set")
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"DULSAR_ROOT={ROOT}", "NUM_CORES=2", "finish"]
+
+    # A sign-off started from a parallel make hands its job flags down, and
+    # the flow's own Makefile then runs its steps out of order.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEFILES")}
     with open(work / "flow.log", "w") as log:
         try:
-            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT_S,
+                                    env=environment)
         except subprocess.TimeoutExpired as error:
             raise FlowError(f"flow timed out after {TIMEOUT_S} s") from error
     if result.returncode != 0:

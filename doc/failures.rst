@@ -393,6 +393,20 @@ mapped, and the copy overwrote the file in place.
 Fix: the new library is copied beside the old one and renamed over it, so
 a running deck keeps the file that it loaded.
 
+4.13 Flow stopped under a parallel make
+---------------------------------------
+
+With the three configurations run side by side from ``make signoff``, the
+sign-off run of ``.ci/run`` gave no figure for any of the logic's flow
+rows: the stock flow stopped at once, finding no rule for its floorplan's
+SDC.
+
+Cause: the flow's make inherited MAKEFLAGS from the parallel make that
+started the sign-off, and ran its own steps out of order.
+
+Fix: ``benches/sar_flow.py`` starts the flow without the parent's make
+variables (MAKEFLAGS, MFLAGS, MAKELEVEL, MAKEFILES).
+
 5 Front end
 ===========
 
