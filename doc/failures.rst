@@ -1330,6 +1330,21 @@ row of 16 cycles.
 Fix: a row's stimulus ends in the row's last cycle, after the last decision,
 where the next row is set up.
 
+8.5 Detailed placement failed with the offset search's registers
+----------------------------------------------------------------
+
+With the ten step registers and lines added, the stock flow stopped in
+detailed placement on the 60 x 60 um die (DPL-0036, three flip-flops
+unplaced among 211 cells). A placement density of 0.4 instead of 0.5 failed
+the same way.
+
+Cause: 42 pins and the larger logic on the same 48.8 x 49.0 um core left
+no legal sites for the last cells near the pins.
+
+Fix: the die is 70 x 70 um (core 58.9 x 57.1 um). The flow then routes with
+no violation, with 0.029 ns of setup slack at the slow corner (sar_flow
+bench run alone, 224 cells, 2461 um2).
+
 9 Model
 =======
 

@@ -22,8 +22,8 @@ export FAST_LIB_FILES    = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # ----------------------------------------------------------------- floorplan
-export DIE_AREA      = 0 0 60 60
-export CORE_AREA     = 5.52 5.44 54.28 54.4
+export DIE_AREA      = 0 0 70 70
+export CORE_AREA     = 5.52 5.44 64.4 62.56
 export PLACE_DENSITY = 0.5
 
 # ----------------------------------------------------------------- reports
