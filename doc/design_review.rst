@@ -270,9 +270,12 @@ run that covers it.
        search's range at slow_cold (4.1 mV a unit, 16 units).
      - degrades margin
      - The unit is W 0.5 um (about 5 mV at slow_cold), and the redrawn
-       latch is a mirror image about the column's centre line, so its
-       offset has no systematic part. The stored bench adds 4.5 sigma of
-       the latch's offset and must still decide right.
+       latch is a mirror image about the column's centre line. The stored
+       bench adds 4.5 sigma of the latch's offset and must still decide
+       right. The drawn latch still has a mean offset of -38.9 mV at
+       fast_hot, which the search takes up in every sample but which uses
+       half its range. Its cause is not found, and it stands on the pending
+       list.
      - stored bench (stored_offset_decisions), residual bench
    * - 28
      - A trip-point search of 15 decisions made four a row would take four
@@ -303,7 +306,10 @@ run that covers it.
        are drawn.
      - degrades margin
      - The long command benches run their independent decks side by side.
-     - .ci/run time (datasheet section 5.7)
+       The comparator benches now also run the offset search, and the
+       benches' CPU time is more than 8 cores give in 20 minutes, so the
+       aim is not met.
+     - .ci/run time (datasheet section 5.7), pending list
    * - 32
      - The gain spread of 1.71 % against the 2 % stretch row rests on
        sigmas from six samples, each known to about 30 %.
@@ -315,8 +321,10 @@ run that covers it.
        about 10 e-, a third of the transition window's 30 e-, with a DNL of
        7e-6 LSB.
      - degrades margin
-     - The sweep is run again on the new core and its scatter compared.
-     - make sweep (doc/transfer)
+     - Not yet fixed. The scatter about the line through the transitions is
+       6.5, 7.4 and 4.6 e- rms at the three corners, 2.9 e- of it from the
+       sweep's 10 e- steps. The sweep has not been run on the new core.
+     - make sweep (doc/transfer), not yet run on the new core
    * - 34
      - The doubled-Cf fault is caught by the front end's step, which no
        figure of the model reads, while the specification wants one circuit
