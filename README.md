@@ -85,8 +85,8 @@ capacitance (197.9 fF against half of the one-row drawing's 335 fF) and its
 extracted decision time against the schematic's (25.96 ns against 18.6 ns at
 slow_cold, aimed within 30 %, while the specification's 50 ns is met), the
 drawn latch's mean offset of -38.9 mV, which the offset search takes up but
-which uses half of its range, and the time of CI, about an hour on 8 cores
-against the specification's aim of 30 minutes.
+which uses half of its range, and the time of CI, 46 min on 8 cores against
+the specification's aim of 30 minutes.
 
 ## Tools
 
