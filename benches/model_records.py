@@ -27,35 +27,33 @@ class RecordError(ValueError):
 
 
 # ----------------------------------------------------------------- inputs
-def load_runs(folder):
-    """Parameters and spreads of each corner, from the model bench's run folders."""
+def by_corner(folder, name, what, keep):
+    """One record a corner from the files called NAME under FOLDER."""
     runs = {}
-    for path in sorted(Path(folder).rglob("model_parameters.json")):
+    for path in sorted(Path(folder).rglob(name)):
         record = json.loads(path.read_text())
         parameters = model.parameters_from_dict(record["parameters"])
         if parameters.corner in runs:
             raise RecordError(f"{folder} holds two runs at {parameters.corner}")
-        runs[parameters.corner] = (parameters, model.spreads_from_dict(record["spreads"]), record["column"], path)
+        runs[parameters.corner] = keep(parameters, record, path)
     missing = [corner for corner in CORNERS if corner not in runs]
     if missing:
-        raise RecordError(f"{folder} holds no model run at " + ", ".join(missing))
+        raise RecordError(f"{folder} holds no {what} at " + ", ".join(missing))
     return runs
+
+
+def load_runs(folder):
+    """Parameters and spreads of each corner, from the model bench's run folders."""
+    return by_corner(folder, "model_parameters.json", "model run",
+                     lambda parameters, record, path: (parameters, model.spreads_from_dict(record["spreads"]),
+                                                       record["column"], path))
 
 
 def load_terms(folder):
     """Parameters of each corner from the terms that the model bench writes
     before the column's search, so a run that the tester refused counts too."""
-    runs = {}
-    for path in sorted(Path(folder).rglob("model_terms.json")):
-        record = json.loads(path.read_text())
-        parameters = model.parameters_from_dict(record["parameters"])
-        if parameters.corner in runs:
-            raise RecordError(f"{folder} holds two runs at {parameters.corner}")
-        runs[parameters.corner] = (parameters, path.parent)
-    missing = [corner for corner in CORNERS if corner not in runs]
-    if missing:
-        raise RecordError(f"{folder} holds no model terms at " + ", ".join(missing))
-    return runs
+    return by_corner(folder, "model_terms.json", "model terms",
+                     lambda parameters, record, path: (parameters, path.parent))
 
 
 def bench_outcome(folder):
