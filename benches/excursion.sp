@@ -3,6 +3,7 @@ dulsar excursion: comparator storage nodes over whole conversions
 * excursion.sp    storage node swing over SAR conversions
 * ============================================================================
 .include "$ROOT/blocks/comparator.sp"
+.include "$ROOT/blocks/sar_view.sp"
 .include "$ROOT/benches/pins.sp"
 .option num_threads=1
 .option reltol=1e-4
@@ -33,20 +34,12 @@ Rheld     held      vsh 2k
 Cheld     vsh       0   100f
 
 * ---------------------------------------------------------------- SAR logic
-Ain [trim3 trim0 trim0 trim0 cmp_logic start rst_n clk]
-+   [in7 in6 in5 in4 in3 in2 in1 in0] sar_input
-Alogic [in7 in6 in5 in4 in3 in2 in1 in0]
-+   [q33 q32 q31 q30 q29 q28 q27 q26 q25 q24
-+    q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] sar_logic
-Aout [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23
-+    q24 q25 q26 q27 q28 q29 q30 q31 q32 q33]
-+   [l_sel l_rst l_clamp l_az_sh l_xfer l_hold l_az l_rel0 l_rel1 l_rel2 l_latch
-+    l_code0 l_code1 l_code2 l_code3 l_trim0 l_trim1 l_trim2 l_trim3
-+    l_dout0 l_dout1 l_dout2 l_dout3 l_valid
-+    l_step_p0 l_step_p1 l_step_p2 l_step_p3 l_step_p4
-+    l_step_n0 l_step_n1 l_step_n2 l_step_n3 l_step_n4] sar_output
-.model sar_input  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-.model sar_output dac_bridge out_low=0 out_high={vdd}
+Xlogic    clk rst_n start cmp_logic trim3 trim0 trim0 trim0
++         l_sel l_rst l_clamp l_az_sh l_xfer l_hold l_az l_rel0 l_rel1 l_rel2 l_latch
++         l_code3 l_code2 l_code1 l_code0 l_trim3 l_trim2 l_trim1 l_trim0
++         l_dout3 l_dout2 l_dout1 l_dout0 l_valid
++         l_step_p4 l_step_p3 l_step_p2 l_step_p1 l_step_p0
++         l_step_n4 l_step_n3 l_step_n2 l_step_n1 l_step_n0 sar_view
 .model sar_logic  d_cosim simulation="$ROOT/build/sar_cosim.so"
 
 * ---------------------------------------------------------------- switch and DAC drivers

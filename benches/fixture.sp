@@ -13,6 +13,7 @@
 
 .include "$ROOT/blocks/sample_hold.sp"
 .include "$ROOT/blocks/comparator.sp"
+.include "$ROOT/blocks/sar_view.sp"
 .include "$ROOT/blocks/column.sp"
 
 * ----------------------------------------------------------------- pins and row timing
