@@ -10,6 +10,7 @@
 
 Ain [TRIM3 TRIM2 TRIM1 TRIM0 CMP START RST_N CLK]
 +   [in7 in6 in5 in4 in3 in2 in1 in0] sar_input
+* The first two outputs of the logic are its outputs_high, the rest outputs_low
 Alogic [in7 in6 in5 in4 in3 in2 in1 in0]
 +   [q33 q32 q31 q30 q29 q28 q27 q26 q25 q24
 +    q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] sar_logic

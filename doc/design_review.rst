@@ -333,3 +333,9 @@ run that covers it.
      - A make target applies the patch to a copy and records the model's
        predicted gain and first transition with and without it.
      - doc/model record of the fault
+   * - 35
+     - The column's d_cosim view drove STEP_N2 to STEP_N4 from wrong bits
+       and held AZ low after power-up.
+     - weakens every column figure
+     - Outputs split at 32 bits, reset line starting high.
+     - sar_view bench (logic_view)

@@ -1345,6 +1345,34 @@ Fix: the die is 70 x 70 um (core 58.9 x 57.1 um). The flow then routes with
 no violation, with 0.029 ns of setup slack at the slow corner (sar_flow
 bench run alone, 224 cells, 2461 um2).
 
+8.6 Step lines and AZ wrong in the logic's d_cosim view
+------------------------------------------------------
+
+The sar_view bench drives the column's d_cosim view of the logic in ngspice
+and ``rtl/sar.sv`` in Icarus with the same inputs (12 rows, 386 samples).
+On its first run 4 of the 34 outputs differed. STEP_N2 followed step_n[2],
+step_n[3] or step_n[4], STEP_N3 followed sel and STEP_N4 followed rst, so
+the N side of the latch's offset search never got its 8- and 4-unit steps
+and STEP_N3 rose and fell with SEL. AZ stayed low from power-up to the
+first falling clock edge.
+
+Cause: the view gave the 34 outputs to d_cosim as one vector. The Verilator
+shim that ``ngspice vlnggen`` builds tests output bit i with an int shift
+(``1 << i``), so in a port wider than 32 bits bit 31 tests bits 31 to 63,
+bit 32 tests bit 0 and bit 33 tests bit 1. Verilator also starts every
+signal at 0, so an RST_N that is low from power-up never falls, and the
+registers waited for a clock edge to reset. The logic's testbench and reset
+test run ``rtl/sar.sv`` directly, so no bench had compared the view with the
+RTL.
+
+Fix: ``rtl/sar_cosim.sv`` gives the outputs as outputs_high[1:0] and
+outputs_low[31:0], which d_cosim lists in that order, so the Alogic line is
+unchanged, and its reset line into the logic starts high and falls in
+Verilator's first evaluation. The bench then finds no output differing, and
+the row logic_view holds the count at 0. The offset, residual, resolve and
+stored benches drive the search from XSPICE flip-flops of their own and did
+not see the fault.
+
 9 Model
 =======
 

@@ -74,7 +74,8 @@ core's schematic. The yield model (`dulsar/model.py`) takes its terms from
 its own bench at each corner and is compared with the transistor column's
 gain at the same trim. The SAR logic has a self-checking Verilator
 testbench, an Icarus reset test and a run through the stock OpenROAD flow on
-sky130hd. Four planted faults are caught: the stage-1 clamps held on
+sky130hd, and a bench compares its d_cosim view in ngspice with the RTL in
+Icarus. Four planted faults are caught: the stage-1 clamps held on
 (resolve), a doubled Cf in the S/H (the front end's step), a skipped bit of
 the search (logic testbench) and a dropped via on a storage capacitor
 (LVS).
