@@ -39,7 +39,8 @@ COMPARED_FIGURES = ("model.gain_error_pct",)
 
 # The logic's command benches simulate no analog block.
 LOGIC_SOURCES = {"sar_bench": "RTL in Verilator", "sar_reset": "RTL in Icarus",
-                 "sar_flow": "routed logic (OpenROAD)"}
+                 "sar_flow": "routed logic (OpenROAD)",
+                 "sar_view": "d_cosim view against RTL in Icarus"}
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
