@@ -321,10 +321,10 @@ run that covers it.
        about 10 e-, a third of the transition window's 30 e-, with a DNL of
        7e-6 LSB.
      - degrades margin
-     - Not yet fixed. The scatter about the line through the transitions is
-       6.5, 7.4 and 4.6 e- rms at the three corners, 2.9 e- of it from the
-       sweep's 10 e- steps. The sweep has not been run on the new core.
-     - make sweep (doc/transfer), not yet run on the new core
+     - No fix of its own. On the column with the offset search and the
+       drawn core the scatter is 3.6, 3.9 and 3.8 e- rms at the three
+       corners, 2.9 e- of it from the sweep's 10 e- steps.
+     - make sweep (doc/transfer)
    * - 34
      - The doubled-Cf fault is caught by the front end's step, which no
        figure of the model reads, while the specification wants one circuit
