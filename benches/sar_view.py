@@ -49,7 +49,8 @@ def node(name):
 
 # ----------------------------------------------------------------- inputs
 def stimulus(rows=ROWS, seed=SEED):
-    """Input states as (time_ns, rst_n, start, cmp, trim), each held until the next.
+    """Input states as (time_ns, state), each held until the next, where
+    state gives rst_n, start, cmp and trim.
 
     CMP takes a new random level in every cycle and the trim a new code in
     every row, both 30 ns before a rising edge. START is low for one row and

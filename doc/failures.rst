@@ -1373,6 +1373,19 @@ the row logic_view holds the count at 0. The offset, residual, resolve and
 stored benches drive the search from XSPICE flip-flops of their own and did
 not see the fault.
 
+8.7 Logic view stopped in vlnggen by a comment
+---------------------------------------------
+
+The first fresh-clone run after the view's fix stopped in ``make cosim``,
+where Verilator gave BADVLTPRAGMA on ``rtl/sar_cosim.sv``.
+
+Cause: a comment in the view began with the word Verilator, which Verilator
+reads as a pragma. The library in use had been built before the comment
+was written, so the local runs did not show it.
+
+Fix: the comment is reworded, and the library was rebuilt from the
+committed file before the run that followed.
+
 9 Model
 =======
 
